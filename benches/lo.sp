@@ -1,0 +1,36 @@
+tensiondoubler lo: RANGE low, 100 uA, VIN ramped in 1 us
+.include $ROOT/build/range_ctrl.spice
+.include $ROOT/blocks/tensiondoubler.spice
+.param vdd=1.2 iload=100u
+
+* supply through 0.5 ohm, input current sensed at the pin
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vinsense 0.5
+vsense vinsense vin 0
+
+* clock source follows the supply, range held low
+vclock clockraw 0 pulse(0 1 25n 1n 1n 24n 50n)
+bclock clocksource 0 v=v(supply)*v(clockraw)
+rclock clocksource clk 200
+rrange range 0 1k
+
+xtd vin vout clk range 0 tensiondoubler
+
+* load with 0.2 V of compliance
+vload vout loadsense 0
+bload loadsense 0 i=iload*min(1, max(v(loadsense), 0)/0.2)
+
+.tran 0.2n 10u
+.control
+save v(vout) v(vin) i(vsense) i(vload)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let vout = v(vout)
+let vin = v(vin)
+let iin = i(vsense)
+let iload = i(vload)
+wrdata lo.txt vout vin iin iload
+.endc
+.end

@@ -1,0 +1,33 @@
+* tensiondoubler top level: wires the leaf blocks; benches include it with build/range_ctrl.spice
+.subckt tensiondoubler VIN VOUT CLK RANGE VSS
+
+* reset and logic
+xpor VIN rst_n VSS td_por
+xlogic CLK rst_n RANGE ck en_main en_full VIN VSS range_ctrl
+
+* phases
+xphase ck rst_n p1 p2 q1 q2 VIN VSS td_nonoverlap
+
+* plate drivers
+xdrive1 p1 en_main en_full b1 VIN VSS td_driver
+xdrive2 p2 en_main en_full b2 VIN VSS td_driver
+
+* gate level shifters, supplied from the output
+xshift1 q1 en_full g1a g1b VOUT VIN VSS td_lshift
+xshift2 q2 en_full g2a g2b VOUT VIN VSS td_lshift
+
+* power stage and well bias
+xswitch VIN v1 v2 VOUT nw g1a g1b g2a g2b VSS td_switches
+xcap v1 b1 v2 b2 VOUT VSS td_caps
+xwell p1 p2 nw VIN VSS td_wellpump
+
+* estimated wire loads between blocks
+cwire_ck ck VSS 20f
+cwire_p1 p1 VSS 30f
+cwire_p2 p2 VSS 30f
+cwire_q1 q1 VSS 30f
+cwire_q2 q2 VSS 30f
+cwire_en_main en_main VSS 40f
+cwire_en_full en_full VSS 60f
+cwire_rst_n rst_n VSS 30f
+.ends tensiondoubler

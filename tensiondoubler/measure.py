@@ -1,0 +1,281 @@
+"""Figures of the doubler's benches, taken from the waveforms that the decks write with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def seconds(text):
+    text = text.strip().lower()
+    scale = SUFFIX.get(text[-1:], 1.0)
+    return float(text[:-1] if text[-1:] in SUFFIX else text) * scale
+
+
+def read_waves(path):
+    """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        line = handle.readline()
+        while line.startswith("#"):
+            line = handle.readline()
+        names = line.split()
+        if not names or names[0] != "time":
+            raise MeasureError(f"{path}: the first line does not name the vectors, starting with time")
+        rows = []
+        for number, line in enumerate(handle, 2):
+            if line.startswith("#"):
+                continue
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != len(names):
+                raise MeasureError(f"{path}:{number}: {len(words)} columns where the header names {len(names)}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    data = np.array(rows, dtype=float)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def wave(waves, name):
+    if name not in waves:
+        raise MeasureError(f"the waveforms hold no vector '{name}' (they hold {', '.join(sorted(waves))})")
+    return waves[name]
+
+
+def window(waves, period, count):
+    """The last count whole periods of the run."""
+    time = waves["time"]
+    start = time[-1] - count * period
+    if start < time[0] - 1e-15:
+        raise MeasureError(f"the run holds {time[-1] - time[0]:.4g} s, less than {count} periods of {period:.4g} s")
+    return start, time[-1]
+
+
+def mean(time, values, start, stop):
+    """Time average over [start, stop], with the waveform interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def span(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    samples = np.concatenate((np.interp([start, stop], time, values), values[inside]))
+    return float(samples.min()), float(samples.max())
+
+
+# output, ripple, efficiency, input current
+
+def vout_v(waves, period, count):
+    start, stop = window(waves, period, count)
+    return mean(waves["time"], wave(waves, "vout"), start, stop)
+
+
+def ripple_mv(waves, period, count):
+    start, stop = window(waves, period, count)
+    low, high = span(waves["time"], wave(waves, "vout"), start, stop)
+    return (high - low) * 1e3
+
+
+def eff_pct(waves, period, count):
+    start, stop = window(waves, period, count)
+    time = waves["time"]
+    delivered = mean(time, wave(waves, "vout") * wave(waves, "iload"), start, stop)
+    drawn = mean(time, wave(waves, "vin") * wave(waves, "iin"), start, stop)
+    if drawn <= 0:
+        raise MeasureError(f"input power {drawn:.4g} W is not positive")
+    return 100.0 * delivered / drawn
+
+
+def iin_ua(waves, period, count):
+    start, stop = window(waves, period, count)
+    return mean(waves["time"], wave(waves, "iin"), start, stop) * 1e6
+
+
+# stress and wells over the whole run
+
+def margin_v(waves, well, terminals):
+    """Least value of the well less the highest of the device terminals."""
+    highest = np.max([wave(waves, name) for name in terminals], axis=0)
+    return float(np.min(wave(waves, well) - highest))
+
+
+def well_margin_v(waves):
+    return margin_v(waves, "nw", ["v1", "v2", "vout"])
+
+
+def aux_margin_v(waves):
+    return margin_v(waves, "nw", ["x1", "x2"])
+
+
+def vgs_max_v(waves):
+    """M1 has gate v2, source VIN, drain v1; M2 the mirror image. Their |VGS| and |VGD|."""
+    v1, v2, vin = wave(waves, "v1"), wave(waves, "v2"), wave(waves, "vin")
+    return float(np.max(np.abs([v2 - vin, v1 - vin, v1 - v2])))
+
+
+# start-up
+
+def vout_end_v(waves, period, count):
+    return vout_v(waves, period, count)
+
+
+def t90_us(waves, period, count, ramp_end):
+    final = vout_end_v(waves, period, count)
+    time, vout = waves["time"], wave(waves, "vout")
+    above = np.nonzero(vout >= 0.9 * final)[0]
+    if final <= 0 or not len(above):
+        raise MeasureError(f"the output never reaches 90 % of its final {final:.4g} V")
+    first = above[0]
+    crossing = time[first] if first == 0 else np.interp(0.9 * final, vout[first - 1:first + 1], time[first - 1:first + 1])
+    return max(0.0, crossing - ramp_end) * 1e6
+
+
+# non-overlap gap
+
+def crossings(time, values, level, rising):
+    """Times where values cross level (an array, or a number) in one direction, interpolated."""
+    delta = values - level
+    if rising:
+        where = np.nonzero((delta[:-1] < 0) & (delta[1:] >= 0))[0]
+    else:
+        where = np.nonzero((delta[:-1] > 0) & (delta[1:] <= 0))[0]
+    fraction = delta[where] / (delta[where] - delta[where + 1])
+    return time[where] + fraction * (time[where + 1] - time[where])
+
+
+def edges(time, values, reference, rising, early, late):
+    """Each transition found at half the reference, with the crossings of the early and late fractions next to it."""
+    centres = crossings(time, values, 0.5 * reference, rising)
+    first = crossings(time, values, early * reference, rising)
+    second = crossings(time, values, late * reference, rising)
+    found = []
+    for centre in centres:
+        before = first[first <= centre]
+        after = second[second >= centre]
+        if len(before) and len(after):
+            found.append((before[-1], centre, after[0]))
+    return found
+
+
+def nearest(events, centre, reach):
+    near = [event for event in events if abs(event[1] - centre) <= reach]
+    if not near:
+        return None
+    return min(near, key=lambda event: abs(event[1] - centre))
+
+
+def gap_ns(waves, period, skip):
+    """Least interval at every phase change between the plates b1, b2 and the series PMOS gates g1a, g1b, g2a, g2b.
+
+    A plate starts to move at 10 % (rising) or 90 % (falling) of VIN and has finished at 90 % or 10 %. A gate turns its
+    PMOS on or off where it crosses 90 % of VOUT. Each event takes the threshold that makes its interval shortest.
+    """
+    time = waves["time"]
+    vin, vout = wave(waves, "vin"), wave(waves, "vout")
+    keep = time >= time[0] + skip
+    reach = period / 4
+    plates, gates = {}, {}
+    for phase in (1, 2):
+        plate = wave(waves, f"b{phase}")
+        plates[phase] = {"rise": edges(time, plate, vin, True, 0.1, 0.9),
+                         "fall": edges(time, plate, vin, False, 0.9, 0.1)}
+        gates[phase] = []
+        for segment in "ab":
+            gate = wave(waves, f"g{phase}{segment}")
+            # on: the gate falls through 90 % of VOUT; off: it rises through it
+            on = [(event[0], event[1]) for event in edges(time, gate, vout, False, 0.9, 0.1)]
+            off = [(event[2], event[1]) for event in edges(time, gate, vout, True, 0.1, 0.9)]
+            gates[phase].append({"on": on, "off": off})
+
+    intervals = []
+    for incoming, outgoing in ((1, 2), (2, 1)):
+        for start, centre, up in plates[incoming]["rise"]:
+            if centre < time[0] + skip:
+                continue
+            ons = [nearest(segment["on"], centre, reach) for segment in gates[incoming]]
+            fall = nearest(plates[outgoing]["fall"], centre, reach)
+            offs = [nearest(segment["off"], centre, reach) for segment in gates[outgoing]]
+            if None in ons or fall is None or None in offs:
+                raise MeasureError(f"a phase change near {centre * 1e9:.2f} ns lacks a plate or gate edge within a quarter period")
+            first_on = min(event[0] for event in ons)
+            last_off = max(event[0] for event in offs)
+            intervals.append(min(start, first_on) - max(fall[2], last_off))
+            intervals.append(first_on - up)
+        for fall_start, centre, done in plates[outgoing]["fall"]:
+            if centre < time[0] + skip:
+                continue
+            offs = [nearest(segment["off"], centre, reach) for segment in gates[outgoing]]
+            if None in offs:
+                raise MeasureError(f"a plate fall near {centre * 1e9:.2f} ns has no gate turning off within a quarter period")
+            intervals.append(fall_start - max(event[0] for event in offs))
+    if not keep.any() or len(intervals) < 6:
+        raise MeasureError(f"only {len(intervals)} intervals found after {skip * 1e9:.0f} ns; the phases do not run")
+    return min(intervals) * 1e9
+
+
+# benches
+
+def figures(bench, waves, args):
+    period = seconds(args.period)
+    if bench in ("hi", "lo"):
+        result = {"vout_v": vout_v(waves, period, args.periods), "ripple_mv": ripple_mv(waves, period, args.periods)}
+        if bench == "hi":
+            result["eff_pct"] = eff_pct(waves, period, args.periods)
+            result["vgs_max_v"] = vgs_max_v(waves)
+        return result
+    if bench == "idle":
+        return {"iin_ua": iin_ua(waves, period, args.periods)}
+    if bench == "ramp":
+        ramp_end = seconds(args.ramp_end)
+        return {"well_margin_v": well_margin_v(waves), "aux_margin_v": aux_margin_v(waves), "vgs_max_v": vgs_max_v(waves),
+                "vout_end_v": vout_end_v(waves, period, args.periods), "t90_us": t90_us(waves, period, args.periods, ramp_end)}
+    if bench == "gap":
+        return {"gap_ns": gap_ns(waves, period, seconds(args.skip))}
+    raise MeasureError(f"no bench '{bench}'")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tensiondoubler.measure")
+    parser.add_argument("bench", choices=["hi", "lo", "idle", "ramp", "gap"])
+    parser.add_argument("waves", help="wrdata file; relative to $SIGNOFF_DIR where that is set")
+    parser.add_argument("--period", default="50n", help="pump period")
+    parser.add_argument("--periods", type=int, default=20, help="whole periods measured at the end of the run")
+    parser.add_argument("--ramp-end", default="5u")
+    parser.add_argument("--skip", default="100n", help="start of the gap measurement")
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
+    try:
+        result = figures(args.bench, read_waves(path), args)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
