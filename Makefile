@@ -1,9 +1,23 @@
 PYTHON ?= python3
 YOSYS ?= yosys
+SIGNOFF ?= signoff
 BUILD ?= build
+CONFIG ?= signoff/tensiondoubler.toml
+BENCHES ?= hi lo idle ramp gap
+BENCH ?= hi
+CORNER ?= tt
 
-.PHONY: all build
+# every configuration in signoff/ but the locked files it includes
+CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build tables sim check test signoff clean
+
 all: build
+	@for bench in $(BENCHES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt > $(BUILD)/sim_$$bench.log 2>&1 \
+			|| { tail -n 20 $(BUILD)/sim_$$bench.log; exit 1; }; \
+	done
+	@$(PYTHON) -m tensiondoubler.table $(foreach bench,$(BENCHES),$(BUILD)/sim_$(bench).log)
 
 build: $(BUILD)/range_ctrl.spice
 
@@ -13,3 +27,25 @@ $(BUILD)/range_ctrl.json $(BUILD)/range_ctrl.v &: rtl/range_ctrl.sv flow/synth.t
 
 $(BUILD)/range_ctrl.spice: $(BUILD)/range_ctrl.json tensiondoubler/logic_netlist.py
 	$(PYTHON) tensiondoubler/logic_netlist.py $(BUILD)/range_ctrl.json -o $@
+
+tables:
+	$(PYTHON) tensiondoubler/tables.py
+
+sim: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits non-zero on FAIL or ERROR; OPEN (all failures pending) exits zero
+signoff: build
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: build test signoff
+
+clean:
+	rm -rf $(BUILD)

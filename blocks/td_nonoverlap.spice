@@ -48,10 +48,10 @@ XMNF nmid OUT VIN VSS sg13_lv_nmos w=0.15u l=0.13u $ weak feedback, small hyster
 * current-starved inverter
 * the starving devices sit next to the output so that the switches keep full gate drive at 1.08 V.
 XMPI ps IN VIN VIN sg13_lv_pmos w=2u l=0.13u $ switch, small drop at the starved current
-XMPS slow PBIAS ps VIN sg13_lv_pmos w=4u l=1u $ 2x the pmos diode, about the nmos diode current
-XMNS slow NBIAS ns VSS sg13_lv_nmos w=1u l=1u $ 1x the nmos diode
+XMPS slow PBIAS ps VIN sg13_lv_pmos w=8u l=0.5u $ 4x the pmos diode at half its length, about 4x its current
+XMNS slow NBIAS ns VSS sg13_lv_nmos w=2u l=0.5u $ 2x the nmos diode at half its length, about 4x its current
 XMNI ns IN VSS VSS sg13_lv_nmos w=1u l=0.13u $ switch, small drop at the starved current
-XCD slow VSS cap_cmim w=3u l=3u $ timing capacitor, 13.5 fF, sets d with the starved current
+XCD slow VSS cap_cmim w=2u l=2u $ timing capacitor, 6 fF, about a third of the node; 1.9 ns a stage ff_cold, 3.3 ns ss_cold
 
 * the schmitt sees one small inverter only, because load on it stretches its switching at ss_cold
 XS sharp slow VIN VSS td_nonoverlap_schmitt

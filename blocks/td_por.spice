@@ -1,0 +1,53 @@
+* td_por
+.subckt td_por VIN RST_N VSS
+
+* sense divider
+* rhigh, because only the ratio of the divider matters and it is five times denser than rppd.
+* asserted, MH shorts the bottom two units and the gate sees 7/15 of VIN; released, 9/17.
+XRD1 VIN d1 VSS rhigh w=0.5u l=37u $ unit of the divider, 109 kohm, 17 units keep it under 1 uA at 1.32 V
+XRD2 d1 d2 VSS rhigh w=0.5u l=37u $ divider unit
+XRD3 d2 d3 VSS rhigh w=0.5u l=37u $ divider unit
+XRD4 d3 d4 VSS rhigh w=0.5u l=37u $ divider unit
+XRD5 d4 d5 VSS rhigh w=0.5u l=37u $ divider unit
+XRD6 d5 d6 VSS rhigh w=0.5u l=37u $ divider unit
+XRD7 d6 d7 VSS rhigh w=0.5u l=37u $ divider unit
+XRD8 d7 sense VSS rhigh w=0.5u l=37u $ divider unit, eight above the sense node
+XRD9 sense d9 VSS rhigh w=0.5u l=37u $ divider unit
+XRD10 d9 d10 VSS rhigh w=0.5u l=37u $ divider unit
+XRD11 d10 d11 VSS rhigh w=0.5u l=37u $ divider unit
+XRD12 d11 d12 VSS rhigh w=0.5u l=37u $ divider unit
+XRD13 d12 d13 VSS rhigh w=0.5u l=37u $ divider unit
+XRD14 d13 d14 VSS rhigh w=0.5u l=37u $ divider unit
+XRD15 d14 tap VSS rhigh w=0.5u l=37u $ divider unit, seven between sense and tap
+XRD16 tap d16 VSS rhigh w=0.5u l=37u $ divider unit, shorted while asserted
+XRD17 d16 VSS VSS rhigh w=0.5u l=37u $ divider unit, shorted while asserted
+
+* threshold detector
+* rppd for the load, because its absolute value sets the trip current and rppd spreads 10 % where rhigh spreads 25 %.
+* the large sense gate lags VIN by about 0.2 us, so on a 1 us supply ramp release comes at or just after its end.
+XRL1 VIN l1 VSS rppd w=0.5u l=240u $ load unit, 123 kohm, eight give about 0.4 uA at the trip
+XRL2 l1 l2 VSS rppd w=0.5u l=240u $ load unit
+XRL3 l2 l3 VSS rppd w=0.5u l=240u $ load unit
+XRL4 l3 l4 VSS rppd w=0.5u l=240u $ load unit
+XRL5 l4 l5 VSS rppd w=0.5u l=240u $ load unit
+XRL6 l5 l6 VSS rppd w=0.5u l=240u $ load unit
+XRL7 l6 l7 VSS rppd w=0.5u l=240u $ load unit
+XRL8 l7 detect VSS rppd w=0.5u l=240u $ load unit
+XMS detect sense VSS VSS sg13_lv_nmos w=2u l=32u $ 6 uA per square at the trip, least release spread of the w/l and area swept
+XMH tap hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drops a few mV of divider current while asserted
+
+* output chain
+* the edge of hold is fed back onto the detector node, which snaps the chain on a slow ramp.
+* the divider feedback alone moves the sense node too slowly and leaves a 25 ns edge on RST_N.
+XI1N trip detect VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, 2 fF on the detector node
+XI1P trip detect VIN VIN sg13_lv_pmos w=1u l=0.13u $ 2x for pmos mobility
+XSP1 spmid trip VIN VIN sg13_lv_pmos w=1u l=0.13u $ upper pmos of the stack, 2x for mobility
+XSP2 hold trip spmid VIN sg13_lv_pmos w=1u l=0.13u $ lower pmos of the stack
+XSN2 hold trip snmid VSS sg13_lv_nmos w=0.5u l=0.13u $ upper nmos of the stack
+XSN1 snmid trip VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ lower nmos of the stack
+XSPF spmid hold VSS VIN sg13_lv_pmos w=0.3u l=0.13u $ feedback, a third of the stack, still switches at 0.6 V
+XSNF snmid hold VIN VSS sg13_lv_nmos w=0.15u l=0.13u $ feedback, a third of the stack, still switches at 0.6 V
+XCK detect hold cap_cmim w=4u l=4u $ 24 fF, couples most of the hold edge onto the detector node
+XI3N RST_N hold VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ 6 fF of gate, fan-out 7 into 40 fF
+XI3P RST_N hold VIN VIN sg13_lv_pmos w=3u l=0.13u $ 2x for pmos mobility
+.ends td_por

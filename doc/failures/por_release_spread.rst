@@ -1,0 +1,8 @@
+Reset release moving with the resistor corner
+=============================================
+
+With an rhigh load and a 1/8 um sense device, the release level left the 0.7 to 1.0 V window (0.68 to 1.01 V)
+once the resistor corner was set against the process corner, because the load's absolute value sets the trip
+current. The load is now rppd, whose spread is narrower, and the sense device is 2/32 um. Release stays
+between 0.72 and 0.93 V in the four corners and in three cross-checks with the resistor corner reversed (block
+bench por_ramp.sp, schematic).
