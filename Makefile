@@ -14,10 +14,11 @@ CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.t
 
 all: build
 	@for bench in $(BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt > $(BUILD)/sim_$$bench.log 2>&1 \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > $(BUILD)/sim_$$bench.log 2>&1 \
 			|| { tail -n 20 $(BUILD)/sim_$$bench.log; exit 1; }; \
 	done
-	@$(PYTHON) -m tensiondoubler.table $(foreach bench,$(BENCHES),$(BUILD)/sim_$(bench).log)
+	@echo "typical corner, schematic:"
+	@for bench in $(BENCHES); do grep -h -E '^[a-z]+ tt[^:]*: ' $(BUILD)/sim_$$bench.log; done
 
 build: $(BUILD)/range_ctrl.spice
 

@@ -82,3 +82,53 @@ Findings on the plan
      - minor
      - Stated in the datasheet's area line.
      - datasheet
+
+Findings of a second reading of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - 12
+     - With VIN at 1.32 V, RANGE low and VOUT near 2.5 V, RANGE rises while the load steps to 1 mA. RANGE was
+       synchronised to ck, still at 2 MHz, so for 0.5 to 1 us the pump keeps about 1.4 kohm of output
+       impedance. VOUT falls towards 1.7 V, each lifted flying capacitor loses about 0.7 V into CH, and the
+       thin-oxide pair sees about 2.0 V against 1.65 V.
+     - serious
+     - RANGE is synchronised to CLK, not ck, so the full width takes over within about 12 CLK periods. The
+       load must stay at 100 uA or less until 1 us after RANGE rises, and fall back before RANGE falls.
+     - a RANGE-change bench of both directions under load (VOUT, vgs_max_v, well_margin_v), not built yet
+       (listed as pending)
+   * - 13
+     - The output, efficiency and model rows are bound on transistors with the extracted core, but the
+       whole-circuit benches simulate the schematic blocks, and the rows read only the figure. Some 30 ohm of
+       drawn wiring in each switch would move the output at 1.08 V from 1.95 to about 1.89 V unseen.
+     - serious
+     - The hi, lo and model benches must take the extracted td_switches, td_wellpump and td_lshift of the same
+       run, fail if one is missing, and print the source with each figure. The layouts are not drawn yet.
+     - not built yet (listed as pending)
+
+Findings met in design
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 14
+     - The clock generator had no enable, so with ck stopped low after reset one plate phase could sit high
+       while the well pump and the main plates wait.
+     - serious
+     - td_nonoverlap takes an enable (rst_n) that holds all four phases low.
+     - ramp bench (well_margin_v, aux_margin_v)
