@@ -24,7 +24,7 @@ XRD17 d16 VSS VSS rhigh w=0.5u l=37u $ divider unit, shorted while asserted
 
 * threshold detector
 * rppd for the load, because its absolute value sets the trip current and rppd spreads 10 % where rhigh spreads 25 %.
-* the large sense gate lags VIN by about 0.2 us, so on a 1 us supply ramp release comes at or just after its end.
+* the sense gate is kept small so that it follows VIN on a 1 us ramp; a 2/32 device lagged by 0.2 us.
 XRL1 VIN l1 VSS rppd w=0.5u l=240u $ load unit, 123 kohm, eight give about 0.4 uA at the trip
 XRL2 l1 l2 VSS rppd w=0.5u l=240u $ load unit
 XRL3 l2 l3 VSS rppd w=0.5u l=240u $ load unit
@@ -33,7 +33,7 @@ XRL5 l4 l5 VSS rppd w=0.5u l=240u $ load unit
 XRL6 l5 l6 VSS rppd w=0.5u l=240u $ load unit
 XRL7 l6 l7 VSS rppd w=0.5u l=240u $ load unit
 XRL8 l7 detect VSS rppd w=0.5u l=240u $ load unit
-XMS detect sense VSS VSS sg13_lv_nmos w=2u l=32u $ 6 uA per square at the trip, least release spread of the w/l and area swept
+XMS detect sense VSS VSS sg13_lv_nmos w=1u l=16u $ long for a low trip current, release 0.78 to 0.94 V over the corners
 XMH tap hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drops a few mV of divider current while asserted
 
 * output chain
