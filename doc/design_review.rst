@@ -86,6 +86,8 @@ Findings on the plan
 Findings of a second reading of the plan
 ----------------------------------------
 
+These cases were found by reading the plan, and neither has been simulated yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18

@@ -52,7 +52,10 @@ PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command th
 specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is not a sign-off.
 
-CI_TIME
+The CI wall time has not been measured yet, because .ci/run has not yet been run whole. A whole-circuit run
+takes about 8 CPU minutes a simulated microsecond with the sign-off options (reltol=1e-4, gear), so the hi
+bench alone takes about 47 CPU minutes a run, and the whole check is estimated at 25 to 30 CPU hours, well
+beyond the 30 minutes that CI aims at.
 
 ## Start-up and range changes
 
