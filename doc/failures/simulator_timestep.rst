@@ -11,5 +11,51 @@ no DC path. The sign-off options are now reltol=1e-4 with gear integration and r
 volt to every node. With these, the lo bench ran past the edge where it had failed, and a full hi run at 1.08 V
 completed, both at tt (schematic).
 
-The cost is speed. A whole-circuit bench takes about 8 CPU minutes a simulated microsecond at reltol=1e-4, and
-about 3 at reltol=1e-3, so one hi run takes about 47 minutes.
+Cause, as far as it was traced
+------------------------------
+
+The logic alone shows the same stop: benches/blocks/logic_seq.sp, 51 kit cells and nothing of the analog
+circuit, at tt. In these runs (ngspice 45, one thread, kit PSP models through OSDI) the stop always came 0.35
+to 0.45 ns into a 1 ns CLK edge, where the clock inverters of the flip-flops cross their threshold, and the node
+named was clk, even with the clock source's 200 ohm replaced by 1 mohm. Saving every node showed the
+simulator stepping into the edge at 50, 100 and then 200 ps; the step after that failed, and every step cut
+from it failed down to 6e-22 s. The gate capacitance of a single sg13_lv device, swept slowly, is smooth, so
+the charge model itself shows no step.
+
+Options tried on the logic bench (stop time, or the end of an 11 us run):
+
+============================================  ===================
+options                                       result
+============================================  ===================
+reltol=1e-3, gear                             stops at 1.77 us
+reltol=1e-3, gear, itl4=100                   stops at 1.77 us
+reltol=1e-3, gear, maxord=3                   stops at 1.77 us
+reltol=1e-3, gear, maxord=1                   stops at 1.95 us
+reltol=1e-3, gear, chgtol=1e-12               stops at 2.60 us
+reltol=1e-3, gear, trtol=1                    stops at 6.87 us
+reltol=1e-3, gear, abstol=1e-9, vntol=1e-4    stops at 0.32 us
+reltol=1e-3, gear, abstol=1e-13, vntol=1e-7   stops at 0.32 us
+reltol=1e-3, trap                             stops at 0.92 us
+reltol=5e-4, gear                             stops at 0.37 us
+reltol=1e-4, gear                             stops at 7.20 us
+reltol=1e-4, gear, rshunt=1e12                past 9.8 us when stopped
+reltol=1e-4, gear, itl4=1000                  past 9.7 us when stopped
+reltol=1e-4, gear, abstol=1e-10, vntol=1e-5   ends at 11 us
+============================================  ===================
+
+With the clock driven through 1 mohm, reltol=1e-3 with bypass=0 stopped where it had stopped without it,
+and so did trtol=3. reltol=1e-3 with chgtol=1e-16 or with tmax=0.1 ns passed the first stops, but ran more
+slowly than reltol=1e-4.
+
+So no option set tried is proved free of the stop; reltol=1e-4 with gear makes it rare. The stops are a
+simulator failure, not a circuit one: the same circuit runs on with tighter tolerances.
+
+Cost
+----
+
+In a 1.5 us hi run at tt and 1.2 V (the supply ramp and reset), the whole circuit solves 4549 equations, and
+85 % of the time goes to evaluating the devices: 8.7 ms a Newton iteration and about 37,000 iterations a
+simulated microsecond at reltol=1e-4 with tmax 0.2 ns. reltol=1e-3 took 0.4 times as long, and reltol=1e-3
+with tmax 1 ns 0.12 times as long, but both stopped as above. A whole-circuit bench takes about 6 to 8 CPU
+minutes a simulated microsecond at the sign-off options, against the 18 CPU seconds that the plan's CI budget
+assumed.
