@@ -65,7 +65,8 @@ Findings on the plan
      - serious
      - The gap bench leaves out the logic and start-up, starts the capacitors at their steady-state voltages
        and runs 0.6 us.
-     - CI wall time, recorded in the README
+     - CI wall time, to be recorded in the README; not measured yet, because the first .ci/run was stopped
+       after several hours with whole-circuit runs of 80 to 100 minutes each (still open)
    * - 9
      - The output budget left out the level shifters' load on VOUT.
      - minor

@@ -8,3 +8,15 @@ the settled ripple was 24 mV, and the output read 1.988 V against 1.992 V settle
 
 The reset now releases about 0.2 us earlier (power-on reset note). The start-up sequence itself, 32 periods of
 well pump and 32 of the 1 : 10 segments, is kept.
+
+With the faster reset, the full width started at about 4.25 us in the CI run of 2026-12-23 (schematic, 1.08 V)
+at every corner, and the output then rose from about 0.2 V at a nearly constant slope. It averaged 1.95 V by
+5.0 us at tt, but only 1.83 V by 5.25 us and 1.945 V by 5.5 us at ss_cold. The window therefore read 310 mV of
+ripple at ss_cold, against 32 mV settled, and 31.6 mV at tt.
+
+The rise is slow because the level shifters run from VOUT. Near 0.2 V they cannot turn the series PMOS off, so
+both top plates stay connected to the output and charge flows from the lifted plate to the other one. The
+output gains speed only as VOUT lifts the shifters' supply. Two fixes are open: a precharge switch from VIN to
+VOUT that holds the output near VIN through the start-up and is turned off by a shifter of its own once the full
+width runs, or a shifter supply taken from NW during start-up, which needs a larger well pump. Neither has been
+simulated yet.

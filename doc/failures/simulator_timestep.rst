@@ -59,3 +59,10 @@ simulated microsecond at reltol=1e-4 with tmax 0.2 ns. reltol=1e-3 took 0.4 time
 with tmax 1 ns 0.12 times as long, but both stopped as above. A whole-circuit bench takes about 6 to 8 CPU
 minutes a simulated microsecond at the sign-off options, against the 18 CPU seconds that the plan's CI budget
 assumed.
+
+In the CI run of 2026-12-23 the sign-off options still stopped four of the twelve hi runs: at 1.32 V at tt
+(4.28 us, where a run of the previous design had stopped too), ss_cold (4.91 us) and ff_cold (3.98 us), and at
+1.2 V at ff_cold (1.03 us), each at the supply node behind the 0.5 ohm source. The runs are repeatable, so these
+stops will recur until the circuit or the options change. A decoupling capacitor of 50 pF on VIN, tried in the
+gap bench at tt, left the number of time points unchanged (15,281 against 15,292 in 0.6 us), so supply bounce
+does not set the step count.

@@ -28,10 +28,25 @@ td_por ──rst_n──►          ──q1,q2──────────�
 
 ## Results
 
-Each figure below comes from the transistor schematic (no block is drawn yet), simulated in ngspice through
-`signoff sim signoff/tensiondoubler.toml BENCH --corner tt`, with the logic as synthesised kit cells.
+The figures come from one `signoff run` of .ci/run on a clean clone, started on 2026-12-23, which was stopped
+before it finished (the lo runs at 1.32 V at ss_cold and ss_hot, and the idle, ramp and gap benches were not finished or not reached).
+Each is from the transistor schematic (no block is drawn yet), with the logic as synthesised kit cells. A dash marks a run that stopped
+with a time step too small.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| vout_hi, boost_hi_tt (1 mA, 1.08 V) | 1.90 V min | 1.993 V | 1.925 V | 1.956 V | 1.994 V |
+| vout_lo, boost_lo_tt (100 uA, 1.08 V) | 1.90 V min | 2.026 V | 2.008 V | 2.004 V | 2.021 V |
+| efficiency (1 mA, 1.2 V) | 65 % min | 78.7 % | 78.3 % | 77.9 % | - |
+| ripple_hi at 1.08 V | 50 mV max | 31.6 mV | 310 mV | 45.0 mV | 28.4 mV |
+| ripple_hi at 1.32 V | 50 mV max | - | - | 27.0 mV | - |
+| ripple_lo at 1.08 V | 50 mV max | 19.5 mV | 28.7 mV | 22.4 mV | 21.1 mV |
+| ripple_lo at 1.32 V | 50 mV max | 17.9 mV | not finished | not finished | - |
+| vgs_hi (1.32 V) | 1.65 V max | - | - | 1.42 V | - |
+| vgs_max_v of the hi bench at 1.2 V | | 1.29 V | 1.29 V | 1.29 V | - |
+
+The 310 mV at ss_cold is the output still rising from start-up through the measured window (the settled
+ripple there is 32 mV). Figures of the ramp, idle and gap benches are still to come.
 
 The limits are the specification's. Rows not met yet, and the parts not built yet, are listed in
 signoff/pending with their measured figures, and `signoff run` prints them.
@@ -52,10 +67,10 @@ PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command th
 specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is not a sign-off.
 
-The CI wall time has not been measured yet, because .ci/run has not yet been run whole. A whole-circuit run
-takes about 8 CPU minutes a simulated microsecond with the sign-off options (reltol=1e-4, gear), so the hi
-bench alone takes about 47 CPU minutes a run, and the whole check is estimated at 25 to 30 CPU hours, well
-beyond the 30 minutes that CI aims at.
+The CI wall time has not been measured, because no .ci/run has finished. In the run above, with 8 to 12
+simulations sharing 8 cores, one hi run took 80 to 100 minutes and one lo run about 80, so the whole check
+needs well over 30 CPU hours (the plan's budget was about 3). Faster and more robust whole-circuit simulation
+is the open item that stands between this design and a CI run.
 
 ## Start-up and range changes
 
