@@ -43,10 +43,11 @@ with a time step too small.
 | ripple_lo at 1.08 V | 50 mV max | 19.5 mV | 28.7 mV | 22.4 mV | 21.1 mV |
 | ripple_lo at 1.32 V | 50 mV max | 17.9 mV | not finished | not finished | - |
 | vgs_hi (1.32 V) | 1.65 V max | - | - | 1.42 V | - |
+| iq_idle (no load, RANGE low), from `signoff sim ... idle --corner tt` | 100 uA max | 37.4 uA | | | |
 | vgs_max_v of the hi bench at 1.2 V | | 1.29 V | 1.29 V | 1.29 V | - |
 
 The 310 mV at ss_cold is the output still rising from start-up through the measured window (the settled
-ripple there is 32 mV). Figures of the ramp, idle and gap benches are still to come.
+ripple there is 32 mV). Figures of the ramp and gap benches are still to come.
 
 The limits are the specification's. Rows not met yet, and the parts not built yet, are listed in
 signoff/pending with their measured figures, and `signoff run` prints them.
