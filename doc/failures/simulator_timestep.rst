@@ -56,9 +56,10 @@ Cost
 In a 1.5 us hi run at tt and 1.2 V (the supply ramp and reset), the whole circuit solves 4549 equations, and
 85 % of the time goes to evaluating the devices: 8.7 ms a Newton iteration and about 37,000 iterations a
 simulated microsecond at reltol=1e-4 with tmax 0.2 ns. reltol=1e-3 took 0.4 times as long, and reltol=1e-3
-with tmax 1 ns 0.12 times as long, but both stopped as above. A whole-circuit bench takes about 6 to 8 CPU
-minutes a simulated microsecond at the sign-off options, against the 18 CPU seconds that the plan's CI budget
-assumed.
+with tmax 1 ns 0.12 times as long, but both stopped as above. That reset phase costs about 6 CPU minutes a simulated
+microsecond at the sign-off options. Once the pump runs it costs more: in the CI run of 2026-12-23, with 8 to 12
+runs sharing 8 cores, a 6 us hi run took 80 to 100 minutes. The plan's CI budget assumed 18 CPU seconds a
+microsecond.
 
 In the CI run of 2026-12-23 the sign-off options still stopped four of the twelve hi runs: at 1.32 V at tt
 (4.28 us, where a run of the previous design had stopped too), ss_cold (4.91 us) and ff_cold (3.98 us), and at
