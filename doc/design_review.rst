@@ -64,9 +64,10 @@ Findings on the plan
      - A gap sample of the whole circuit with start-up took 65 to 90 s, so CI would run for 48 minutes.
      - serious
      - The gap bench leaves out the logic and start-up, starts the capacitors at their steady-state voltages
-       and runs 0.6 us.
-     - CI wall time, to be recorded in the README; not measured yet, because the first .ci/run was stopped
-       after several hours with whole-circuit runs of 80 to 100 minutes each (still open)
+       and runs 0.3 us (100 ns to settle, then four periods). The whole-circuit runs cost 45 to 100 minutes
+       each, about 25 CPU hours in all, so CI stops each at 12 minutes and lists their rows as pending;
+       ``make sweep`` runs them to the end.
+     - CI wall time, recorded in the README (still open: the whole-circuit rows are not judged in CI)
    * - 9
      - The output budget left out the level shifters' load on VOUT.
      - minor

@@ -67,3 +67,31 @@ In the CI run of 2026-12-23 the sign-off options still stopped four of the twelv
 stops will recur until the circuit or the options change. A decoupling capacitor of 50 pF on VIN, tried in the
 gap bench at tt, left the number of time points unchanged (15,281 against 15,292 in 0.6 us), so supply bounce
 does not set the step count.
+
+Second search, on the hi bench and the gap bench alone
+------------------------------------------------------
+
+With ``set ngdebug``, the stop shows as a node voltage that has become NaN (vin in the gap bench, clk in the
+logic bench): the step that fails lands across a switching event, its Newton iterations diverge, and every
+shorter step after it starts from the NaN and fails too. The size of the step into an event decides it, not
+the tolerance: in the gap bench (no logic, 300 ns, tt) reltol=1e-3 with a 0.1 ns maximum step ran to the end,
+while with a 1 ns maximum step it stopped at 53 ns, and so did reltol=1e-4 (at 153 ns). A shunt capacitance of
+1 fF or 10 fF on every node (cshunt) let four or seventeen flip-flops alone run 11 us at reltol=1e-3 and 1 ns,
+but the gap bench still stopped at 30 to 100 ns with it, and the logic bench at 0.27 us. KLU in place of the
+default solver ran the gap bench to the end at 1 ns but stopped the logic bench.
+
+The hi bench at tt and 1.08 V, 6 us, one run to a core, from 2026-12-23:
+
+=============================================  ==========  ==========  =========  =========  ========
+options (gear, rshunt=1e12)                    run         time points  vout_v     ripple_mv  eff_pct
+=============================================  ==========  ==========  =========  =========  ========
+reltol=1e-4, maximum step 0.2 ns (sign-off)    80 min      95,664      1.99293    31.64      79.01
+reltol=3e-4, maximum step 0.2 ns               59 min      69,335      1.99311    31.59      79.02
+reltol=1e-3, maximum step 0.1 ns               49 min      73,639      1.99267    31.92      78.94
+reltol=1e-3, maximum step 0.2 ns               stopped at 2.55 us
+=============================================  ==========  ==========  =========  =========  ========
+
+reltol=1e-3 with a 0.1 ns maximum step agrees with the sign-off options to 0.3 mV and 0.1 % and takes 0.6 times
+as long. That is not enough: the 25 whole-circuit runs would still need about 15 CPU hours. The sign-off options
+are unchanged; CI stops each whole-circuit run at 12 minutes and lists its rows as pending, and ``make sweep``
+runs them to the end.

@@ -28,10 +28,10 @@ td_por ──rst_n──►          ──q1,q2──────────�
 
 ## Results
 
-The figures come from one `signoff run` of .ci/run on a clean clone, started on 2026-12-23, which was stopped
-before it finished (the lo runs at 1.32 V at ss_cold and ss_hot, and the idle, ramp and gap benches were not finished or not reached).
-Each is from the transistor schematic (no block is drawn yet), with the logic as synthesised kit cells. A dash marks a run that stopped
-with a time step too small.
+The figures come from one `signoff run` of .ci/run on a clean clone, started on 2026-12-23 with no time limit
+on a run, and stopped before it finished (the lo runs at 1.32 V at ss_cold and ss_hot, and the idle, ramp and gap
+benches were not finished or not reached). Each is from the transistor schematic (no block is drawn yet), with the
+logic as synthesised kit cells. A dash marks a run that stopped with a time step too small.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -59,6 +59,7 @@ signoff/pending with their measured figures, and `signoff run` prints them.
 | `make` | builds the logic netlist and runs the typical benches (hi, lo, idle, ramp, gap), then prints their figures |
 | `make check` | builds from source, runs the measurement tests, then `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=hi CORNER=ss_cold` | one bench at one corner |
+| `make sweep` | every bench at every corner run to the end (about 25 CPU hours) |
 | `make tables` | regenerates the device tables in tables/ from kit sweeps |
 
 `make check` is the test command, and .ci/run calls it after installing what it uses.
@@ -68,10 +69,12 @@ PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command th
 specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is not a sign-off.
 
-The CI wall time has not been measured, because no .ci/run has finished. In the run above, with 8 to 12
-simulations sharing 8 cores, one hi run took 80 to 100 minutes and one lo run about 80, so the whole check
-needs well over 30 CPU hours (the plan's budget was about 3). Faster and more robust whole-circuit simulation
-is the open item that stands between this design and a CI run.
+The whole-circuit benches (hi, lo, idle and ramp) cost far more than CI can hold. Run alone at the sign-off
+options, one hi run at tt and 1.08 V took 80 minutes (2026-12-23); with 8 runs sharing 8 cores one took 80 to
+100 minutes, and the 25 such runs need about 25 CPU hours, against CI's two hours on 8 cores. CI therefore stops
+each of them at 12 minutes: they fail there, and their rows stand in signoff/pending with the figures of the run
+above. `make sweep` runs the same configuration with no such limit, and is how the corner figures are made. The
+gap bench, the build and the tests run whole in CI. CI_TIME_LINE
 
 ## Start-up and range changes
 
