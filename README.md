@@ -31,7 +31,7 @@ td_por ──rst_n──►          ──q1,q2──────────�
 The figures come from one `signoff run` of .ci/run on a clean clone, started on 2026-12-23 with no time limit
 on a run, and stopped before it finished (the lo runs at 1.32 V at ss_cold and ss_hot, and the idle, ramp and gap
 benches were not finished or not reached). Each is from the transistor schematic (no block is drawn yet), with the
-logic as synthesised kit cells. A dash marks a run that stopped with a time step too small.
+logic as synthesised kit cells. The gap row comes from the later .ci/run described under Use. A dash marks a run that stopped with a time step too small.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -45,9 +45,10 @@ logic as synthesised kit cells. A dash marks a run that stopped with a time step
 | vgs_hi (1.32 V) | 1.65 V max | - | - | 1.42 V | - |
 | iq_idle (no load, RANGE low), from `signoff sim ... idle --corner tt` | 100 uA max | 37.4 uA | | | |
 | vgs_max_v of the hi bench at 1.2 V | | 1.29 V | 1.29 V | 1.29 V | - |
+| gap, mean less 3 sigma of 30 samples (0.3 us gap bench), from the .ci/run of 4919 s | 0.5 ns min | 1.28 ns | 1.87 ns | 1.32 ns | 1.12 ns |
 
 The 310 mV at ss_cold is the output still rising from start-up through the measured window (the settled
-ripple there is 32 mV). Figures of the ramp and gap benches are still to come.
+ripple there is 32 mV). Figures of the ramp bench are still to come.
 
 The limits are the specification's. Rows not met yet, and the parts not built yet, are listed in
 signoff/pending with their measured figures, and `signoff run` prints them.
@@ -69,12 +70,13 @@ PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command th
 specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is not a sign-off.
 
-The whole-circuit benches (hi, lo, idle and ramp) cost far more than CI can hold. Run alone at the sign-off
-options, one hi run at tt and 1.08 V took 80 minutes (2026-12-23); with 8 runs sharing 8 cores one took 80 to
+The whole-circuit benches (hi, lo, idle and ramp) cost far more than CI can hold. At the sign-off options,
+one hi run at tt and 1.08 V took 80 minutes with six runs on 8 cores (2026-12-23); with 8 runs sharing 8 cores one took 80 to
 100 minutes, and the 25 such runs need about 25 CPU hours, against CI's two hours on 8 cores. CI therefore stops
 each of them at 12 minutes: they fail there, and their rows stand in signoff/pending with the figures of the run
 above. `make sweep` runs the same configuration with no such limit, and is how the corner figures are made. The
-gap bench, the build and the tests run whole in CI. CI_TIME_LINE
+gap bench, the build and the tests run whole in CI. .ci/run on a clean clone with an empty HOME, on 8 cores,
+took 4919 s on 2026-12-23 and ended in SIGNOFF OPEN: the gap row met, every other row on the pending list.
 
 ## Start-up and range changes
 
