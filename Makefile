@@ -3,7 +3,7 @@ YOSYS ?= yosys
 SIGNOFF ?= signoff
 BUILD ?= build
 CONFIG ?= signoff/tensiondoubler.toml
-# the same configuration without CI's 12-minute limit on the whole-circuit runs
+# the same configuration with 150 minutes a whole-circuit run in place of CI's 12
 SWEEP = $(BUILD)/sweep/tensiondoubler.toml
 BENCHES ?= hi lo idle ramp gap
 BENCH ?= hi
@@ -41,7 +41,7 @@ $(SWEEP): $(CONFIG)
 sim: build $(SWEEP)
 	$(SIGNOFF) sim $(SWEEP) $(BENCH) --corner $(CORNER)
 
-# every bench at every corner to the end: about 25 CPU hours, longer than CI allows
+# every bench at every corner with 150 minutes a run: about 25 CPU hours, longer than CI allows
 sweep: build $(SWEEP)
 	$(SIGNOFF) run $(SWEEP)
 

@@ -94,4 +94,4 @@ reltol=1e-3, maximum step 0.2 ns               stopped at 2.55 us
 reltol=1e-3 with a 0.1 ns maximum step agrees with the sign-off options to 0.3 mV and 0.1 % and takes 0.6 times
 as long. That is not enough: the 25 whole-circuit runs would still need about 15 CPU hours. The sign-off options
 are unchanged; CI stops each whole-circuit run at 12 minutes and lists its rows as pending, and ``make sweep``
-runs them to the end.
+allows them 150 minutes.

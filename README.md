@@ -28,8 +28,8 @@ td_por ──rst_n──►          ──q1,q2──────────�
 
 ## Results
 
-The figures come from one `signoff run` of .ci/run on a clean clone, started on 2026-12-23 with no time limit
-on a run, and stopped before it finished (the lo runs at 1.32 V at ss_cold and ss_hot, and the idle, ramp and gap
+The figures come from one `signoff run` of .ci/run on a clean clone, started on 2026-12-23 with a 150-minute
+limit on a run, and stopped before it finished (the lo runs at 1.32 V at ss_cold and ss_hot, and the idle, ramp and gap
 benches were not finished or not reached). Each is from the transistor schematic (no block is drawn yet), with the
 logic as synthesised kit cells. The gap row comes from the later .ci/run described under Use. A dash marks a run that stopped with a time step too small.
 
@@ -60,7 +60,7 @@ signoff/pending with their measured figures, and `signoff run` prints them.
 | `make` | builds the logic netlist and runs the typical benches (hi, lo, idle, ramp, gap), then prints their figures |
 | `make check` | builds from source, runs the measurement tests, then `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=hi CORNER=ss_cold` | one bench at one corner |
-| `make sweep` | every bench at every corner run to the end (about 25 CPU hours) |
+| `make sweep` | every bench at every corner with 150 minutes a run (about 25 CPU hours) |
 | `make tables` | regenerates the device tables in tables/ from kit sweeps |
 
 `make check` is the test command, and .ci/run calls it after installing what it uses.
@@ -74,7 +74,7 @@ The whole-circuit benches (hi, lo, idle and ramp) cost far more than CI can hold
 one hi run at tt and 1.08 V took 80 minutes with six runs on 8 cores (2026-12-23); with 8 runs sharing 8 cores one took 80 to
 100 minutes, and the 25 such runs need about 25 CPU hours, against CI's two hours on 8 cores. CI therefore stops
 each of them at 12 minutes: they fail there, and their rows stand in signoff/pending with the figures of the run
-above. `make sweep` runs the same configuration with no such limit, and is how the corner figures are made. The
+above. `make sweep` runs the same configuration with 150 minutes a run, and is how the corner figures are made. The
 gap bench, the build and the tests run whole in CI. .ci/run on a clean clone with an empty HOME, on 8 cores,
 took 4919 s on 2026-12-23 and ended in SIGNOFF OPEN: the gap row met, every other row on the pending list.
 
