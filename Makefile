@@ -12,7 +12,7 @@ CORNER ?= tt
 # every configuration in signoff/ but the locked files it includes
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sim sweep check test signoff clean
+.PHONY: all build tables sim block sweep check test signoff clean
 
 all: build $(SWEEP)
 	@for bench in $(BENCHES); do \
@@ -40,6 +40,10 @@ $(SWEEP): $(CONFIG)
 
 sim: build $(SWEEP)
 	$(SIGNOFF) sim $(SWEEP) $(BENCH) --corner $(CORNER)
+
+# block benches in benches/blocks, by hand
+block: build
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 # every bench at every corner with 150 minutes a run: about 25 CPU hours, longer than CI allows
 sweep: build $(SWEEP)

@@ -3,7 +3,7 @@
 
 * reset and logic
 xpor VIN rst_n VSS td_por
-xlogic CLK rst_n RANGE ck en_main en_full VIN VSS range_ctrl
+xlogic CLK rst_n RANGE ck en_main en_full pre VIN VSS range_ctrl
 
 * phases
 xphase ck rst_n p1 p2 q1 q2 VIN VSS td_nonoverlap
@@ -30,4 +30,5 @@ cwire_q2 q2 VSS 30f
 cwire_en_main en_main VSS 40f
 cwire_en_full en_full VSS 60f
 cwire_rst_n rst_n VSS 30f
+cwire_pre pre VSS 30f
 .ends tensiondoubler

@@ -4,7 +4,8 @@ module range_ctrl (
     input  logic range_i,
     output logic ck,
     output logic en_main,
-    output logic en_full
+    output logic en_full,
+    output logic pre
 );
 
     // reset release
@@ -40,6 +41,11 @@ module range_ctrl (
             if (!done) count <= count + 6'd1;
             if (count[5]) en_main <= 1'b1;
         end
+
+    // output clamp, closed from reset until the sequence ends
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) pre <= 1'b1;
+        else          pre <= ~done;
 
     // divide by ten, held low at full rate
     logic       sel_fast;

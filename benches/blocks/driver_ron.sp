@@ -1,14 +1,6 @@
 td_driver pull-up and pull-down resistance, 50 mV from each rail, full width and segment a alone
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4 method=gear
-.temp 25
 .param vdd=1.2
-.include ../../blocks/td_driver.spice
+.include $ROOT/blocks/td_driver.spice
 
 * the latches need IN low first, so the bench is a short transient
 vsup vin 0 {vdd}

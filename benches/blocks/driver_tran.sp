@@ -1,14 +1,6 @@
 td_driver into a flying-capacitor load at 20 MHz, with EN_FULL toggled inside plate phases
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4 method=gear
-.temp 25
 .param vdd=1.2
-.include ../../blocks/td_driver.spice
+.include $ROOT/blocks/td_driver.spice
 
 * inputs through real impedances
 vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)

@@ -1,15 +1,7 @@
 range_ctrl start-up and range changes, kit cells at transistor level
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4 method=gear
-.temp 25
 .param vdd=1.2
 
-.include ../../build/range_ctrl.spice
+.include $ROOT/build/range_ctrl.spice
 
 * supply
 VIN vin 0 {vdd}
@@ -22,7 +14,7 @@ RRST rst_src rst_n 1k
 VRANGE range_src 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 9u 0 9.001u {vdd})
 RRANGE range_src range_i 1k
 
-XLOGIC clk rst_n range_i ck en_main en_full vin 0 range_ctrl
+XLOGIC clk rst_n range_i ck en_main en_full pre vin 0 range_ctrl
 
 * next-stage inputs and wiring, estimated
 CCK ck 0 20f

@@ -1,15 +1,7 @@
 td_nonoverlap at 20 MHz: phase intervals and supply current
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4 method=gear
-.temp 25
 .param vdd=1.2
 
-.include ../../blocks/td_nonoverlap.spice
+.include $ROOT/blocks/td_nonoverlap.spice
 
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.5

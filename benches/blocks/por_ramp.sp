@@ -1,14 +1,6 @@
 td_por on supply ramps: release and fall-back levels, hold during start-up, supply current
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4 method=gear
-.temp 25
 .param vdd=1.2
-.include ../../blocks/td_por.spice
+.include $ROOT/blocks/td_por.spice
 
 * product ramps, 0 to vdd in 1 us and in 5 us, every node starting at 0 V
 VFAST fast 0 pwl(0 0 1u {vdd})

@@ -1,14 +1,6 @@
 td_switches on-resistance and gate charge
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4 method=gear
-.temp 25
 .param vdd=1.2
-.include ../../blocks/td_switches.spice
+.include $ROOT/blocks/td_switches.spice
 
 * phase 1 delivering: v1 above vout, pmos on v1 fully on, m2 charging v2
 .param vout={2*vdd-0.2}

@@ -1,14 +1,6 @@
 td_wellpump start-up and steady state at 20 MHz, then steady state at 2 MHz
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4 method=gear
-.temp 25
 .param vdd=1.2 period=50n tstop=3.5u
-.include ../../blocks/td_wellpump.spice
+.include $ROOT/blocks/td_wellpump.spice
 
 * supply ramped in 1 us through 0.5 ohm
 vsupply supply 0 pwl(0 0 1u {vdd})
