@@ -1,10 +1,9 @@
 PYTHON ?= python3
 YOSYS ?= yosys
+IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 BUILD ?= build
 CONFIG ?= signoff/tensiondoubler.toml
-# the same configuration with 150 minutes a whole-circuit run in place of CI's 12
-SWEEP = $(BUILD)/sweep/tensiondoubler.toml
 BENCHES ?= hi lo idle ramp gap
 BENCH ?= hi
 CORNER ?= tt
@@ -12,17 +11,20 @@ CORNER ?= tt
 # every configuration in signoff/ but the locked files it includes
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sim block sweep check test signoff clean
+.PHONY: all build tables sim block check test signoff clean
 
-all: build $(SWEEP)
+all: build
 	@for bench in $(BENCHES); do \
-		$(SIGNOFF) sim $(SWEEP) $$bench --corner tt --samples 0 > $(BUILD)/sim_$$bench.log 2>&1 \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > $(BUILD)/sim_$$bench.log 2>&1 \
 			|| { tail -n 20 $(BUILD)/sim_$$bench.log; exit 1; }; \
 	done
 	@echo "typical corner, schematic:"
 	@for bench in $(BENCHES); do grep -h -E '^[a-z]+ tt[^:]*: ' $(BUILD)/sim_$$bench.log; done
 
-build: $(BUILD)/range_ctrl.spice
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+# both views of the logic: kit-cell transistors and the gate-level netlist for d_cosim
+build: $(BUILD)/range_ctrl.spice $(BUILD)/range_ctrl.vvp
 
 $(BUILD)/range_ctrl.json $(BUILD)/range_ctrl.v &: rtl/range_ctrl.sv flow/synth.tcl
 	mkdir -p $(BUILD)
@@ -31,23 +33,22 @@ $(BUILD)/range_ctrl.json $(BUILD)/range_ctrl.v &: rtl/range_ctrl.sv flow/synth.t
 $(BUILD)/range_ctrl.spice: $(BUILD)/range_ctrl.json tensiondoubler/logic_netlist.py
 	$(PYTHON) tensiondoubler/logic_netlist.py $(BUILD)/range_ctrl.json -o $@
 
+# the netlist has no timescale of its own, and without -s every unused kit cell becomes a top
+$(BUILD)/range_ctrl.vvp: $(BUILD)/range_ctrl.v
+	printf '`timescale 1ns/1ps\n' > $(BUILD)/timescale.v
+	$(IVERILOG) -g2012 -gno-specify -s range_ctrl -o $@ $(BUILD)/timescale.v $< \
+		$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> $(BUILD)/range_ctrl.iverilog.log \
+		|| { grep -v 'sorry: ifnone' $(BUILD)/range_ctrl.iverilog.log; exit 1; }
+
 tables:
 	$(PYTHON) tensiondoubler/tables.py
 
-$(SWEEP): $(CONFIG)
-	mkdir -p $(dir $@)
-	sed 's/^minutes = 12$$/minutes = 150/' $(CONFIG) > $@
-
-sim: build $(SWEEP)
-	$(SIGNOFF) sim $(SWEEP) $(BENCH) --corner $(CORNER)
+sim: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches in benches/blocks, by hand
 block: build
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
-
-# every bench at every corner with 150 minutes a run: about 25 CPU hours, longer than CI allows
-sweep: build $(SWEEP)
-	$(SIGNOFF) run $(SWEEP)
 
 test:
 	$(PYTHON) -m pytest -q tests

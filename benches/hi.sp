@@ -1,5 +1,5 @@
 tensiondoubler hi: RANGE high, 1 mA, VIN ramped in 1 us
-.include $ROOT/build/range_ctrl.spice
+.include $ROOT/blocks/range_ctrl_cosim.spice
 .include $ROOT/blocks/tensiondoubler.spice
 .param vdd=1.2 iload=1m
 
@@ -21,10 +21,13 @@ xtd vin vout clk range 0 tensiondoubler
 vload vout loadsense 0
 bload loadsense 0 i=iload*min(1, max(v(loadsense), 0)/0.2)
 
-.tran 0.2n 6u
+.tran 0.1n 6u 0 0.2n
 .control
-save v(vout) v(vin) i(vsense) i(vload) v(xtd.v1) v(xtd.v2)
+* the logic bridges would otherwise set trtol to 1 for the whole circuit
+set xtrtol=7
+save v(vout) v(vin) i(vsense) i(vload) v(xtd.v1) v(xtd.v2) v(xtd.nw) v(xtd.xwell.x1) v(xtd.xwell.x2)
 run
+rusage totcputime
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -34,6 +37,9 @@ let iin = i(vsense)
 let iload = i(vload)
 let v1 = v(xtd.v1)
 let v2 = v(xtd.v2)
-wrdata hi.txt vout vin iin iload v1 v2
+let nw = v(xtd.nw)
+let x1 = v(xtd.xwell.x1)
+let x2 = v(xtd.xwell.x2)
+wrdata hi.txt vout vin iin iload v1 v2 nw x1 x2
 .endc
 .end

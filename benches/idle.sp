@@ -1,5 +1,5 @@
 tensiondoubler idle: RANGE low, no load
-.include $ROOT/build/range_ctrl.spice
+.include $ROOT/blocks/range_ctrl_cosim.spice
 .include $ROOT/blocks/tensiondoubler.spice
 .param vdd=1.2
 
@@ -16,15 +16,22 @@ rrange range 0 1k
 
 xtd vin vout clk range 0 tensiondoubler
 
-.tran 0.2n 10u
+.tran 0.1n 12u 0 0.2n
 .control
-save v(vout) v(vin) i(vsense)
+* the logic bridges would otherwise set trtol to 1 for the whole circuit
+set xtrtol=7
+save v(vout) v(vin) i(vsense) v(xtd.v1) v(xtd.v2) v(xtd.nw)
 run
+rusage totcputime
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 let vout = v(vout)
+let vin = v(vin)
 let iin = i(vsense)
-wrdata idle.txt vout iin
+let v1 = v(xtd.v1)
+let v2 = v(xtd.v2)
+let nw = v(xtd.nw)
+wrdata idle.txt vout vin iin v1 v2 nw
 .endc
 .end

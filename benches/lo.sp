@@ -1,5 +1,5 @@
 tensiondoubler lo: RANGE low, 100 uA, VIN ramped in 1 us
-.include $ROOT/build/range_ctrl.spice
+.include $ROOT/blocks/range_ctrl_cosim.spice
 .include $ROOT/blocks/tensiondoubler.spice
 .param vdd=1.2 iload=100u
 
@@ -20,10 +20,13 @@ xtd vin vout clk range 0 tensiondoubler
 vload vout loadsense 0
 bload loadsense 0 i=iload*min(1, max(v(loadsense), 0)/0.2)
 
-.tran 0.2n 10u
+.tran 0.1n 12u 0 0.2n
 .control
-save v(vout) v(vin) i(vsense) i(vload)
+* the logic bridges would otherwise set trtol to 1 for the whole circuit
+set xtrtol=7
+save v(vout) v(vin) i(vsense) i(vload) v(xtd.v1) v(xtd.v2) v(xtd.nw) v(xtd.xclamp.clamp_well)
 run
+rusage totcputime
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -31,6 +34,10 @@ let vout = v(vout)
 let vin = v(vin)
 let iin = i(vsense)
 let iload = i(vload)
-wrdata lo.txt vout vin iin iload
+let v1 = v(xtd.v1)
+let v2 = v(xtd.v2)
+let nw = v(xtd.nw)
+let cw = v(xtd.xclamp.clamp_well)
+wrdata lo.txt vout vin iin iload v1 v2 nw cw
 .endc
 .end

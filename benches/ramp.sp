@@ -1,5 +1,5 @@
 tensiondoubler ramp: VIN from 0 in 5 us, then 5 us steady, RANGE high, 1 mA
-.include $ROOT/build/range_ctrl.spice
+.include $ROOT/blocks/range_ctrl_cosim.spice
 .include $ROOT/blocks/tensiondoubler.spice
 .param vdd=1.2 iload=1m
 
@@ -19,10 +19,13 @@ xtd vin vout clk range 0 tensiondoubler
 * load with 0.2 V of compliance
 bload vout 0 i=iload*min(1, max(v(vout), 0)/0.2)
 
-.tran 0.2n 10u
+.tran 0.1n 10u 0 0.2n
 .control
-save v(vout) v(vin) v(xtd.v1) v(xtd.v2) v(xtd.nw) v(xtd.xwell.x1) v(xtd.xwell.x2)
+* the logic bridges would otherwise set trtol to 1 for the whole circuit
+set xtrtol=7
+save v(vout) v(vin) v(xtd.v1) v(xtd.v2) v(xtd.nw) v(xtd.xwell.x1) v(xtd.xwell.x2) v(xtd.xclamp.clamp_well)
 run
+rusage totcputime
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -31,8 +34,9 @@ let vin = v(vin)
 let v1 = v(xtd.v1)
 let v2 = v(xtd.v2)
 let nw = v(xtd.nw)
+let cw = v(xtd.xclamp.clamp_well)
 let x1 = v(xtd.xwell.x1)
 let x2 = v(xtd.xwell.x2)
-wrdata ramp.txt vout vin v1 v2 nw x1 x2
+wrdata ramp.txt vout vin v1 v2 nw x1 x2 cw
 .endc
 .end

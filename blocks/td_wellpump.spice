@@ -59,16 +59,14 @@ XN2 x2 x1 VIN VSS sg13_lv_nmos w=2u l=0.13u $ 2.47 kohm*um at ss_cold (tables/ro
 XP1 x1 x2 NW NW sg13_hv_pmos w=20u l=0.4u ng=4 $ 6.5 uA/um at 1.1 V, ss_cold (tables/gmid.csv), 1.5 kohm, 6 ns with 4 pF; wider loads the top plate
 XP2 x2 x1 NW NW sg13_hv_pmos w=20u l=0.4u ng=4 $ 6.5 uA/um at 1.1 V, ss_cold (tables/gmid.csv), 1.5 kohm, 6 ns with 4 pF; wider loads the top plate
 
-* well precharge
-* NW comes up to about VIN less a threshold while the phases are held low, which shortens the
-* start-up and the reverse bias lost at the first plate edges. The device is off once NW passes VIN.
-XD VIN VIN NW VSS sg13_lv_nmos w=2u l=0.13u $ 0.65 kohm*um (tables/ron.csv), fills NW within the reset time; gate sees at most VIN
+* NW is precharged to VIN in reset by the thick-oxide switch of td_clamp
 
 * reservoir
-XR1 NW VSS cap_cmim w=58u l=58u $ 5.06 pF typical
-XR2 NW VSS cap_cmim w=58u l=58u $ 5.06 pF typical
-XR3 NW VSS cap_cmim w=58u l=58u $ 5.06 pF typical
-XR4 NW VSS cap_cmim w=58u l=58u $ 5.06 pF typical
+* returned to VIN, so NW follows the supply ramp before any switch conducts; on VSS it lagged VIN by 0.5 V at ss_cold
+XR1 NW VIN cap_cmim w=58u l=58u $ 5.06 pF typical
+XR2 NW VIN cap_cmim w=58u l=58u $ 5.06 pF typical
+XR3 NW VIN cap_cmim w=58u l=58u $ 5.06 pF typical
+XR4 NW VIN cap_cmim w=58u l=58u $ 5.06 pF typical
 
 * wire loads, estimated
 * bottom plate to substrate, 3 % of the flying capacitor

@@ -1,4 +1,4 @@
-* tensiondoubler top level: wires the leaf blocks; benches include it with build/range_ctrl.spice
+* tensiondoubler top level: wires the leaf blocks; benches include it with one view of range_ctrl
 .subckt tensiondoubler VIN VOUT CLK RANGE VSS
 
 * reset and logic
@@ -20,6 +20,9 @@ xshift2 q2 en_full g2a g2b VOUT VIN VSS td_lshift
 xswitch VIN v1 v2 VOUT nw g1a g1b g2a g2b VSS td_switches
 xcap v1 b1 v2 b2 VOUT VSS td_caps
 xwell p1 p2 nw VIN VSS td_wellpump
+
+* start-up clamp, output and well held at VIN until the sequence ends
+xclamp rst_n pre VIN VOUT nw VSS td_clamp
 
 * estimated wire loads between blocks
 cwire_ck ck VSS 20f

@@ -88,8 +88,6 @@ Findings on the plan
 Findings of a second reading of the plan
 ----------------------------------------
 
-These cases were found by reading the plan, and neither has been simulated yet.
-
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
@@ -100,10 +98,10 @@ These cases were found by reading the plan, and neither has been simulated yet.
      - Fix, or reason for none
      - Shown by
    * - 12
-     - With VIN at 1.32 V, RANGE low and VOUT near 2.5 V, RANGE rises while the load steps to 1 mA. RANGE was
-       synchronised to ck, still at 2 MHz, so for 0.5 to 1 us the pump keeps about 1.4 kohm of output
-       impedance. VOUT falls towards 1.7 V, each lifted flying capacitor loses about 0.7 V into CH, and the
-       thin-oxide pair sees about 2.0 V against 1.65 V.
+     - With VIN at 1.32 V, RANGE low and VOUT near 2.5 V, RANGE rises while the load steps to 1 mA. With RANGE
+       synchronised to ck, still at 2 MHz, the pump keeps about 1.4 kohm of output impedance for 0.5 to 1 us,
+       VOUT sags, each lifted flying capacitor loses about 0.7 V into CH, and the thin-oxide pair sees about
+       2.0 V against 1.65 V.
      - serious
      - RANGE is synchronised to CLK, not ck, so the full width takes over within about 12 CLK periods. The
        load must stay at 100 uA or less until 1 us after RANGE rises, and fall back before RANGE falls.
@@ -111,12 +109,98 @@ These cases were found by reading the plan, and neither has been simulated yet.
        (listed as pending)
    * - 13
      - The output, efficiency and model rows are bound on transistors with the extracted core, but the
-       whole-circuit benches simulate the schematic blocks, and the rows read only the figure. Some 30 ohm of
-       drawn wiring in each switch would move the output at 1.08 V from 1.95 to about 1.89 V unseen.
+       whole-circuit benches simulate the schematic blocks. Some 30 ohm of drawn wiring in each switch would
+       move the output at 1.08 V from 1.95 to about 1.89 V unseen.
      - serious
      - The hi, lo and model benches must take the extracted td_switches, td_wellpump and td_lshift of the same
        run, fail if one is missing, and print the source with each figure. The layouts are not drawn yet.
      - not built yet (listed as pending)
+
+Findings on the first circuit
+-----------------------------
+
+The first circuit (schematic) was read as netlists and run in block benches and partial whole-circuit runs at
+tt, and the revised plan was read again. These findings, and the fixes below, come from that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - 14
+     - The whole circuit cost about 445 CPU seconds a simulated microsecond with the logic as transistors, not
+       the 18 s first budgeted. A 6 us hi run took 50 to 100 CPU minutes, CI stopped every whole-circuit run at
+       12 minutes, and no binding row but the gap was judged in CI. No ramp run had finished.
+     - serious
+     - The whole-circuit benches run the logic as its gate-level netlist in Icarus (d_cosim) behind kit buffers
+       at every pin, and the kit-cell transistor netlist has a bench of its own at every corner. The step control
+       was chosen against reference runs (simulator note). Run time limits guard hangs only.
+     - CI wall time and CPU minutes in the README; boost_hi_tt and boost_lo_tt met in CI; logic_cells row at
+       four corners
+   * - 15
+     - Under the 1 mA load the 1 : 10 periods held VOUT near 0.2 V, so the level shifters had no supply, both
+       series switches conducted, and the full width started into an empty output. At ss_cold and 1.08 V the
+       output was 1.83 V at 5.25 us, and ripple_hi read 310 mV.
+     - serious
+     - td_clamp holds VOUT near VIN from the reset until the start-up sequence ends (pre from range_ctrl).
+     - ramp bench at four corners (startup, t90, vgs_ramp); hi windows refused unless settled
+   * - 16
+     - A block bench started with a bottom plate high and its top plate at 0 V drove v2 to -0.77 V at the first
+       main fall, so M1 saw 2.08 V. Not confirmed on the whole circuit.
+     - serious
+     - The flying capacitors charge to VIN on the 1 : 10 periods into the clamped output.
+     - vgs_hi at four corners; vgs_ramp
+   * - 17
+     - The hi window opened while VOUT still rose, so the output and ripple were start-up figures.
+     - moderate
+     - A window whose two halves differ in mean by more than 2 mV is refused, and the figure is not printed.
+     - measurement tests on drifting cases; every hi, lo and idle run
+   * - 18
+     - vgs_max_v saw M1 and M2 only, while the well pump's thin-oxide pair reached 1.40 V at 1.2 V, tt.
+     - moderate
+     - vgs_max_v also covers the well pump's cross-coupled NMOS pair.
+     - ramp and hi benches; measurement tests on overstress in both orders
+   * - 19
+     - Ripple at ss_hot and 1.08 V read 45 mV against the 35 mV budget, and the plan's worst case (ff_cold,
+       1.32 V) never finished.
+     - moderate
+     - The ripple budget is taken from runs, not computed. CH is raised where the margin stays under 10 mV.
+     - ripple_hi and ripple_lo at both supplies, four corners
+   * - 20
+     - In reset NW sat a threshold below VIN, fed by an NMOS diode, while a first clamp drew VOUT to 0.87 V. The
+       series-PMOS margin was -0.43 V, and the clamp's own source stood 0.58 V above its well.
+     - serious
+     - td_clamp precharges NW to VIN through a thick-oxide switch while the reset is asserted, and opens it when
+       the reset ends. The thin-oxide diode is gone.
+     - ramp and lo benches (well_margin_v, clamp_margin_v with a row of the project's own)
+   * - 21
+     - With RANGE low, VOUT rises from VIN at 2 MHz with a time constant of about 0.9 us once the clamp opens
+       near 4.25 us, so a lo or idle window at 8 to 10 us drifts by 2 to 8 mV and would be refused.
+     - serious
+     - The lo and idle benches run 12 us.
+     - lo and idle at every corner of their rows
+   * - 22
+     - The revised budget's arithmetic gave 240 CPU minutes for about 202 simulated microseconds at 83 s a
+       microsecond, which is 279. The whole sign-off is about 450 CPU minutes, 57 minutes on 8 cores.
+     - moderate
+     - Budget restated. The sign-off run must stay under 60 minutes on 8 cores and aims at 30.
+     - CI wall time and CPU minutes in the README
+   * - 23
+     - With the logic in Icarus, the idle figure leaves out the logic's own current (about 8 uA at 20 MHz), so
+       the binding row could not see it double.
+     - moderate
+     - idle is a command bench that adds the input current of the logic's kit cells under the same stimulus.
+     - idle bench
+   * - 24
+     - A clamp sized at 1.08 V carries only about 0.65 mA at the 0.94 V reset release of ss_cold, so on a slow
+       ramp VOUT would stay near 0.13 V.
+     - moderate
+     - The clamp is sized for 1 mA from the reset-release voltage up.
+     - clamp block bench at ss_cold; ramp bench
 
 Findings met in design
 ----------------------
@@ -130,7 +214,7 @@ Findings met in design
      - Severity
      - Fix
      - Shown by
-   * - 14
+   * - D1
      - The clock generator had no enable, so with ck stopped low after reset one plate phase could sit high
        while the well pump and the main plates wait.
      - serious

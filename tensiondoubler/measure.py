@@ -69,6 +69,19 @@ def window(waves, period, count):
     return start, time[-1]
 
 
+def settled_window(waves, period, count, limit=2e-3):
+    """The last count whole periods, refused while the mean of VOUT moves between the window's halves."""
+    start, stop = window(waves, period, count)
+    middle = 0.5 * (start + stop)
+    time, vout = waves["time"], wave(waves, "vout")
+    drift = mean(time, vout, middle, stop) - mean(time, vout, start, middle)
+    if abs(drift) > limit:
+        raise MeasureError(f"VOUT is not settled: the mean of the second half of the window ({start * 1e6:.3f} to "
+                           f"{stop * 1e6:.3f} us) differs from the first by {drift * 1e3:+.2f} mV, more than "
+                           f"{limit * 1e3:.0f} mV")
+    return start, stop
+
+
 def mean(time, values, start, stop):
     """Time average over [start, stop], with the waveform interpolated at both ends."""
     inside = (time > start) & (time < stop)
@@ -83,21 +96,21 @@ def span(time, values, start, stop):
     return float(samples.min()), float(samples.max())
 
 
-# output, ripple, efficiency, input current
+# output, ripple, efficiency, input current over a settled window
 
 def vout_v(waves, period, count):
-    start, stop = window(waves, period, count)
+    start, stop = settled_window(waves, period, count)
     return mean(waves["time"], wave(waves, "vout"), start, stop)
 
 
 def ripple_mv(waves, period, count):
-    start, stop = window(waves, period, count)
+    start, stop = settled_window(waves, period, count)
     low, high = span(waves["time"], wave(waves, "vout"), start, stop)
     return (high - low) * 1e3
 
 
 def eff_pct(waves, period, count):
-    start, stop = window(waves, period, count)
+    start, stop = settled_window(waves, period, count)
     time = waves["time"]
     delivered = mean(time, wave(waves, "vout") * wave(waves, "iload"), start, stop)
     drawn = mean(time, wave(waves, "vin") * wave(waves, "iin"), start, stop)
@@ -106,12 +119,13 @@ def eff_pct(waves, period, count):
     return 100.0 * delivered / drawn
 
 
-def iin_ua(waves, period, count):
-    start, stop = window(waves, period, count)
+def iin_ua(waves, period, count, settle=True):
+    """Mean input current. A run without VOUT (the logic alone) passes settle=False."""
+    start, stop = settled_window(waves, period, count) if settle else window(waves, period, count)
     return mean(waves["time"], wave(waves, "iin"), start, stop) * 1e6
 
 
-# stress and wells over the whole run
+# wells and thin-oxide stress over the whole run
 
 def margin_v(waves, well, terminals):
     """Least value of the well less the highest of the device terminals."""
@@ -127,16 +141,27 @@ def aux_margin_v(waves):
     return margin_v(waves, "nw", ["x1", "x2"])
 
 
+def clamp_margin_v(waves):
+    """The well precharge and the clamp-well switch sit in NW; the output clamp and its well tie in the clamp well cw."""
+    return min(margin_v(waves, "nw", ["vin", "cw"]), margin_v(waves, "cw", ["vin", "vout"]))
+
+
+def pair_stress(waves, first, second):
+    """Cross-coupled NMOS pair with sources on VIN: drain first, gate second, and the mirror image."""
+    a, b, vin = wave(waves, first), wave(waves, second), wave(waves, "vin")
+    return float(np.max(np.abs([a - vin, b - vin, a - b])))
+
+
 def vgs_max_v(waves):
-    """M1 has gate v2, source VIN, drain v1; M2 the mirror image. Their |VGS| and |VGD|."""
-    v1, v2, vin = wave(waves, "v1"), wave(waves, "v2"), wave(waves, "vin")
-    return float(np.max(np.abs([v2 - vin, v1 - vin, v1 - v2])))
+    """Largest |VGS|, |VGD| or |VDS| of M1/M2 (v1, v2) and the well pump's pair XN1/XN2 (x1, x2)."""
+    return max(pair_stress(waves, "v1", "v2"), pair_stress(waves, "x1", "x2"))
 
 
 # start-up
 
 def vout_end_v(waves, period, count):
-    return vout_v(waves, period, count)
+    start, stop = window(waves, period, count)
+    return mean(waves["time"], wave(waves, "vout"), start, stop)
 
 
 def t90_us(waves, period, count, ramp_end):
@@ -237,18 +262,21 @@ def gap_ns(waves, period, skip):
 
 def figures(bench, waves, args):
     period = seconds(args.period)
-    if bench in ("hi", "lo"):
-        result = {"vout_v": vout_v(waves, period, args.periods), "ripple_mv": ripple_mv(waves, period, args.periods)}
-        if bench == "hi":
-            result["eff_pct"] = eff_pct(waves, period, args.periods)
-            result["vgs_max_v"] = vgs_max_v(waves)
-        return result
+    count = args.periods
+    if bench == "hi":
+        return {"vout_v": vout_v(waves, period, count), "ripple_mv": ripple_mv(waves, period, count),
+                "eff_pct": eff_pct(waves, period, count), "vgs_max_v": vgs_max_v(waves),
+                "well_margin_v": well_margin_v(waves)}
+    if bench == "lo":
+        return {"vout_v": vout_v(waves, period, count), "ripple_mv": ripple_mv(waves, period, count),
+                "well_margin_v": well_margin_v(waves), "clamp_margin_v": clamp_margin_v(waves)}
     if bench == "idle":
-        return {"iin_ua": iin_ua(waves, period, args.periods)}
+        return {"iin_ua": iin_ua(waves, period, count), "well_margin_v": well_margin_v(waves)}
     if bench == "ramp":
         ramp_end = seconds(args.ramp_end)
-        return {"well_margin_v": well_margin_v(waves), "aux_margin_v": aux_margin_v(waves), "vgs_max_v": vgs_max_v(waves),
-                "vout_end_v": vout_end_v(waves, period, args.periods), "t90_us": t90_us(waves, period, args.periods, ramp_end)}
+        return {"well_margin_v": well_margin_v(waves), "aux_margin_v": aux_margin_v(waves),
+                "clamp_margin_v": clamp_margin_v(waves), "vgs_max_v": vgs_max_v(waves),
+                "vout_end_v": vout_end_v(waves, period, count), "t90_us": t90_us(waves, period, count, ramp_end)}
     if bench == "gap":
         return {"gap_ns": gap_ns(waves, period, seconds(args.skip))}
     raise MeasureError(f"no bench '{bench}'")

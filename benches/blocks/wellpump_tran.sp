@@ -1,6 +1,7 @@
 td_wellpump start-up and steady state at 20 MHz, then steady state at 2 MHz
 .param vdd=1.2 period=50n tstop=3.5u
 .include $ROOT/blocks/td_wellpump.spice
+.include $ROOT/blocks/td_clamp.spice
 
 * supply ramped in 1 us through 0.5 ohm
 vsupply supply 0 pwl(0 0 1u {vdd})
@@ -18,6 +19,14 @@ cp2 p2 0 30f
 
 xtd p1 p2 nw vin 0 td_wellpump
 
+* well precharge of td_clamp, reset released at 1.4 us, output clamp open
+brst rstsource 0 v=v(supply)*min(1, max(0, (time-1.4u)/1n))
+rrst rstsource rst_n 1k
+crst rst_n 0 30f
+rpre pre 0 1k
+xclamp rst_n pre vin vclamp nw 0 td_clamp
+cclamp vclamp 0 1p
+
 * series pmos well, 1 pF of junction and wire with 5 Mohm of leakage
 cwell nw 0 1p
 rwell nw 0 5meg
@@ -30,11 +39,14 @@ tran 0.1n 3.6u
 * 16 periods after the phases start, steady state over the last 10
 meas tran vin_v avg v(vin) from=3u to=3.5u
 meas tran nw16 find v(nw) at=2.3u
+meas tran nw_reset find v(nw) at=1.39u
+meas tran vin_reset find v(vin) at=1.39u
 meas tran nw_v avg v(nw) from=3u to=3.5u
 meas tran iin avg i(vsupply) from=3u to=3.5u
 let nw16_short_mv = (2 * vin_v - nw16) * 1000
 let nw_short_mv = (2 * vin_v - nw_v) * 1000
 let iin_ua = -iin * 1e6
+let nw_reset_mv = (vin_reset - nw_reset) * 1000
 
 * own pmos margin, nw less the higher top plate
 let x1 = v(xtd.x1)
@@ -56,7 +68,7 @@ let plate = (v(xtd.b1) gt v(xtd.b2)) * v(xtd.b1) + (v(xtd.b1) le v(xtd.b2)) * v(
 meas tran plate_before_v max plate from=0 to=1.5u
 meas tran plate_after_v max plate from=3.55u to=3.6u
 
-print nw16_short_mv nw_short_mv iin_ua
+print nw_reset_mv nw16_short_mv nw_short_mv iin_ua
 print margin_start_v margin_steady_v
 print vgs_start_v vgd_start_v vgs_steady_v vgd_steady_v
 print plate_before_v plate_after_v

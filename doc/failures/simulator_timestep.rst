@@ -91,7 +91,39 @@ reltol=1e-3, maximum step 0.1 ns               49 min      73,639      1.99267  
 reltol=1e-3, maximum step 0.2 ns               stopped at 2.55 us
 =============================================  ==========  ==========  =========  =========  ========
 
-reltol=1e-3 with a 0.1 ns maximum step agrees with the sign-off options to 0.3 mV and 0.1 % and takes 0.6 times
-as long. That is not enough: the 25 whole-circuit runs would still need about 15 CPU hours. The sign-off options
-are unchanged; CI stops each whole-circuit run at 12 minutes and lists its rows as pending, and ``make sweep``
-allows them 150 minutes.
+reltol=1e-3 with a 0.1 ns maximum step agrees with the sign-off options of that time to 0.3 mV and 0.1 % and
+takes 0.6 times as long. With the logic as transistors that was still about 15 CPU hours for the 25 runs.
+
+Step control with the mixed-signal logic
+----------------------------------------
+
+With the logic simulated in Icarus behind kit buffers (d_cosim), the logic's 768 transistors leave the
+matrix, and the CLK-edge stops traced above no longer arise in the whole circuit. The options were chosen
+again against a reference run at reltol=1e-4 with a 0.1 ns maximum step, on the hi bench (tt, 1.08 V, 6 us,
+start-up clamp in place) and the gap bench (tt, nominal sample). Each run had one core of an 8-core machine
+that carried five to eight runs at once (2026-12-23, schematic). The tolerances were set well inside every
+row's margin: 2 mV on vout_v and ripple_mv, 0.2 % on eff_pct, 10 mV on margins and stress figures, 0.05 ns on
+gap_ns.
+
+========================================  =========  ==========  =========  =========  ========  ==========  ===============
+options (gear, rshunt=1e12, xtrtol=7)     CPU s      CPU s/us    vout_v     ripple_mv  eff_pct   vgs_max_v   well_margin_v
+========================================  =========  ==========  =========  =========  ========  ==========  ===============
+reltol=1e-4, maximum step 0.1 ns (ref.)   1220       203         1.99350    24.88      79.516    1.2913      -0.0241
+reltol=1e-3, maximum step 0.1 ns          675        113         1.99340    24.93      79.475    1.2912      -0.0263
+reltol=1e-3, maximum step 0.2 ns          581        97          1.99400    24.73      79.521    1.2916      -0.0263
+========================================  =========  ==========  =========  =========  ========  ==========  ===============
+
+=========================================  ==========  ==========  ========
+gap bench, tt, nominal sample              length      CPU s       gap_ns
+=========================================  ==========  ==========  ========
+reltol=1e-4, maximum step 0.1 ns (ref.)    0.3 us      67          1.6290
+reltol=1e-3, maximum step 0.1 ns           0.3 us      38          1.6151
+reltol=1e-3, maximum step 0.1 ns           0.2 us      26          1.6151
+reltol=1e-3, maximum step 0.2 ns           0.3 us      33          1.5740
+=========================================  ==========  ==========  ========
+
+The whole-circuit benches (hi, lo, idle, ramp) therefore run at reltol=1e-3 with a 0.2 ns maximum step, and
+the gap bench at reltol=1e-3 with 0.1 ns, since 0.2 ns moved gap_ns by 0.055 ns for a saving of 13 %. The gap
+bench was shortened to 0.2 us (100 ns to settle, then two periods), which gave the same gap_ns as 0.3 us. A lo
+run (tt, 1.08 V, 12 us) at the chosen options took 568 CPU s, 47 s a simulated microsecond, because the pump
+switches at 2 MHz once the start-up sequence has ended.

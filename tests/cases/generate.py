@@ -28,8 +28,23 @@ def steady(period=50e-9, periods=22, steps=40):
     # v1 reaches 1.5 V above v2 once, at 300 ns; v2 never more than 1.3 V above VIN
     v1 = pwl(time, [(0, 1.2), (290e-9, 1.2), (300e-9, 2.7), (310e-9, 1.2), (time[-1], 1.2)])
     v2 = pwl(time, [(0, 1.2), (600e-9, 1.2), (610e-9, 2.5), (620e-9, 1.2), (time[-1], 1.2)])
+    # the well pump's top plates stay within 1.0 V of each other and of VIN
+    x1 = pwl(time, [(0, 1.2), (400e-9, 1.2), (410e-9, 2.2), (420e-9, 1.2), (time[-1], 1.2)])
+    x2 = np.full_like(time, 1.2)
     return {"time": time, "vout": vout, "vin": vin, "iin": np.full_like(time, 2e-3), "iload": np.full_like(time, 1e-3),
-            "v1": v1, "v2": v2}
+            "v1": v1, "v2": v2, "x1": x1, "x2": x2}
+
+
+def drift(millivolts, period=500e-9, periods=6, steps=200):
+    """VOUT 2.0 V at the middle of the last 4 periods, 10 mV of sine ripple, rising by millivolts between the
+    window's halves; VIN 1.2 V drawing 200 uA, 100 uA out, NW 0.1 V above VOUT."""
+    time = np.arange(periods * steps + 1) * period / steps
+    middle = time[-1] - 2 * period
+    slope = millivolts * 1e-3 / (2 * period)
+    vout = 2.0 + slope * (time - middle) + 0.005 * np.sin(2 * np.pi * time / period)
+    flat = np.ones_like(time)
+    return {"time": time, "vout": vout, "vin": 1.2 * flat, "iin": 200e-6 * flat, "iload": 100e-6 * flat,
+            "v1": 1.8 * flat, "v2": 1.8 * flat, "nw": vout + 0.1, "cw": vout + 0.04, "x1": 1.2 * flat, "x2": 1.2 * flat}
 
 
 def wells(first_high):
@@ -45,6 +60,50 @@ def wells(first_high):
     x1, x2 = (x_high, x_low) if first_high else (x_low, x_high)
     return {"time": time, "nw": nw, "v1": v1, "v2": v2, "vout": vout, "x1": x1, "x2": x2,
             "vin": np.full_like(time, 1.2)}
+
+
+def pump_stress(first_high):
+    """M1/M2 stay within 1.3 V. At 300 ns the rising top plate of the well pump is 0.9 V above VIN while the
+    other falls 0.8 V below it (1.7 V apart); at 700 ns the rising plate is 1.8 V above VIN, 1.2 V above the other."""
+    time = np.linspace(0, 1e-6, 1001)
+    vin = np.full_like(time, 1.2)
+    high = pwl(time, [(0, 1.2), (290e-9, 1.2), (300e-9, 2.1), (310e-9, 1.2), (690e-9, 1.2), (700e-9, 3.0),
+                      (710e-9, 1.2), (1e-6, 1.2)])
+    low = pwl(time, [(0, 1.2), (290e-9, 1.2), (300e-9, 0.4), (310e-9, 1.2), (690e-9, 1.2), (700e-9, 1.8),
+                     (710e-9, 1.2), (1e-6, 1.2)])
+    v1 = pwl(time, [(0, 1.2), (490e-9, 1.2), (500e-9, 2.5), (510e-9, 1.2), (1e-6, 1.2)])
+    x1, x2 = (high, low) if first_high else (low, high)
+    return {"time": time, "vin": vin, "v1": v1, "v2": np.full_like(time, 1.2), "x1": x1, "x2": x2}
+
+
+def clamp(vin_high, well_lag=0.0):
+    """NW precharged from VIN and pumped from 2 us, VOUT never more than 0.05 V above NW. With vin_high, NW lags
+    VIN by 0.15 V at the end of the 1 us ramp; otherwise NW lags VIN by 0.1 V and VOUT jumps 0.2 V above NW at 3 us.
+    The clamp well follows VIN until 2 us, less well_lag at 0.5 us, and NW from 2.5 us."""
+    time = np.linspace(0, 4e-6, 4001)
+    vin = pwl(time, [(0, 0), (1e-6, 1.2), (4e-6, 1.2)])
+    lag = 0.15 if vin_high else 0.1
+    nw = pwl(time, [(0, 0), (1e-6, 1.2 - lag), (1.2e-6, 1.2), (2e-6, 1.2), (2.5e-6, 2.4), (4e-6, 2.4)])
+    vout = np.minimum(vin, nw + 0.05)
+    vout = np.maximum(vout, pwl(time, [(0, 0), (2e-6, 0), (2.5e-6, 2.35), (4e-6, 2.35)]))
+    if not vin_high:
+        vout = vout + pwl(time, [(0, 0), (2.99e-6, 0), (3e-6, 0.25), (3.01e-6, 0), (4e-6, 0)])
+    cw = np.where(time < 2e-6, vin, np.minimum(nw, pwl(time, [(0, 0), (2e-6, 1.2), (2.5e-6, 2.4), (4e-6, 2.4)])))
+    cw = cw - pwl(time, [(0, 0), (0.4e-6, 0), (0.5e-6, well_lag), (0.6e-6, 0), (4e-6, 0)])
+    return {"time": time, "vin": vin, "vout": vout, "nw": nw, "cw": cw}
+
+
+def ramp(step=5e-9, period=50e-9):
+    """VIN from 0 to 1.2 V in 5 us, NW pumped from 1.5 us, VOUT clamped near VIN until 3 us, top plates swinging."""
+    time = np.arange(round(10e-6 / step) + 1) * step
+    vin = pwl(time, [(0, 0), (5e-6, 1.2), (10e-6, 1.2)])
+    nw = np.maximum(vin, pwl(time, [(0, 0), (1.5e-6, 0.36), (2.5e-6, 1.6), (5e-6, 2.4), (10e-6, 2.4)]))
+    vout = np.maximum(vin - 0.05, pwl(time, [(0, 0), (3e-6, 0.6), (6e-6, 2.25), (10e-6, 2.3)]))
+    phase = (time % period) < period / 2
+    lift = pwl(time, [(0, 0), (3e-6, 0), (3.5e-6, 1.0), (10e-6, 1.0)]) * vin
+    v1 = vin + np.where(phase, lift, 0)
+    v2 = vin + np.where(phase, 0, lift)
+    return {"time": time, "vin": vin, "vout": vout, "nw": nw, "v1": v1, "v2": v2}
 
 
 def startup():
@@ -98,6 +157,15 @@ if __name__ == "__main__":
     write("steady.txt", steady())
     write("wells_v1_high.txt", wells(True))
     write("wells_v2_high.txt", wells(False))
+    write("drift_under.txt", drift(1.8))
+    write("drift_over.txt", drift(2.4))
+    write("drift_falling.txt", drift(-2.4))
+    write("pump_x1_high.txt", pump_stress(True))
+    write("pump_x2_high.txt", pump_stress(False))
+    write("clamp_vin_high.txt", clamp(True))
+    write("clamp_vout_high.txt", clamp(False))
+    write("clamp_well_low.txt", clamp(True, well_lag=0.18))
+    write("ramp_waves.txt", ramp())
     write("startup.txt", startup())
     write("phases_even.txt", phases())
     write("phases_short_dead.txt", phases(shift={"b2": (30.5, 3)}))
