@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 BUILD ?= build
 CONFIG ?= signoff/tensiondoubler.toml
-BENCHES ?= hi lo idle ramp gap
+BENCHES ?= hi lo idle ramp gap logic_cells
 BENCH ?= hi
 CORNER ?= tt
 

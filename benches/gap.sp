@@ -23,7 +23,7 @@ bload vout 0 i=iload*min(1, max(v(vout), 0)/0.2)
 * start from the steady state of phase 2 (ck low)
 .ic v(vout)={2*vdd-0.15} v(nw)={2*vdd} v(v1)={vdd} v(v2)={2*vdd-0.15} v(xwell.x1)={vdd} v(xwell.x2)={2*vdd}
 
-.tran 0.1n 200n
+.tran 0.1n 150n
 .control
 save v(vin) v(vout) v(b1) v(b2) v(g1a) v(g1b) v(g2a) v(g2b)
 run

@@ -19,7 +19,7 @@ xtd vin vout clk range 0 tensiondoubler
 * load with 0.2 V of compliance
 bload vout 0 i=iload*min(1, max(v(vout), 0)/0.2)
 
-.tran 0.1n 10u 0 0.2n
+.tran 0.1n 10u 0 0.1n
 .control
 * the logic bridges would otherwise set trtol to 1 for the whole circuit
 set xtrtol=7

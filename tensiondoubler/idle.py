@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -195,14 +196,17 @@ def main(argv=None):
                 stops[path] = measure.seconds(args.stop) if args.stop else tran_stop(handle.read().splitlines(), path)
         given = measure.seconds(args.stop) if args.stop else None
 
-        circuit = simulate(compose(args.deck, header, netlist, vdd, root, given, directory),
-                           "idle_circuit", "idle.txt", directory, stops[args.deck])
+        # both decks run side by side, each on one thread, so the command takes as long as the longer one
+        decks = [(compose(args.deck, header, netlist, vdd, root, given, directory), "idle_circuit", "idle.txt",
+                  directory, stops[args.deck]),
+                 (compose(args.logic_deck, header, netlist, vdd, root, given, directory), "idle_logic",
+                  "idle_logic.txt", directory, stops[args.logic_deck])]
+        with ThreadPoolExecutor(2) as pool:
+            futures = [pool.submit(simulate, *deck) for deck in decks]
+        circuit, logic = (future.result() for future in futures)
+
         circuit_ua = measure.iin_ua(circuit, period, args.periods)
         margin = measure.well_margin_v(circuit)
-
-        # the logic alone runs only once the whole circuit has given a settled window
-        logic = simulate(compose(args.logic_deck, header, netlist, vdd, root, given, directory),
-                         "idle_logic", "idle_logic.txt", directory, stops[args.logic_deck])
         logic_running(logic, period, args.periods)
         logic_ua = measure.iin_ua(logic, period, args.periods, settle=False)
         result = {"iin_ua": circuit_ua + logic_ua, "iin_circuit_ua": circuit_ua, "iin_logic_ua": logic_ua,

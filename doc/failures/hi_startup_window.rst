@@ -20,3 +20,11 @@ output gains speed only as VOUT lifts the shifters' supply. Two fixes are open: 
 VOUT that holds the output near VIN through the start-up and is turned off by a shifter of its own once the full
 width runs, or a shifter supply taken from NW during start-up, which needs a larger well pump. Neither has been
 simulated yet.
+
+Fix
+---
+
+The first of the two fixes was built as td_clamp. The output clamp holds VOUT near VIN from the reset until
+the start-up sequence ends, so the level shifters have a supply before the first main plate moves, and the
+full width starts from VIN. In the hi bench at ss_cold and 1.08 V the window now reads 1.959 V and 37.6 mV of
+ripple, and it passes the settled-window rule (signoff sim of 2026-12-24, schematic, reltol=1e-3, 0.1 ns).

@@ -7,7 +7,8 @@ node (tt, schematic). It is the stop described in "Whole-circuit runs stopping w
 across the clock edge of the flip-flops fails, and every shorter retry fails after it.
 
 The maximum step in the .tran line is now 0.1 ns, and the bench runs to the end at tt with no failure. The run
-takes about 15 minutes on one core, about twice the 0.5 ns run's rate.
+took about 15 minutes on one core at reltol=1e-4. At the options that every bench now uses (reltol=1e-3, 0.1 ns)
+it ran to the end at tt and ff_cold in about 9.5 minutes each, with no failure (signoff sim, schematic).
 
 The same bench showed the kit-cell netlist without the pre port, because the netlist writer still held the port
 list from before the clamp control was added to the logic. It now writes all seven ports and refuses a module

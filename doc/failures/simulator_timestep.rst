@@ -119,11 +119,20 @@ gap bench, tt, nominal sample              length      CPU s       gap_ns
 reltol=1e-4, maximum step 0.1 ns (ref.)    0.3 us      67          1.6290
 reltol=1e-3, maximum step 0.1 ns           0.3 us      38          1.6151
 reltol=1e-3, maximum step 0.1 ns           0.2 us      26          1.6151
+reltol=1e-3, maximum step 0.1 ns           0.15 us     18          1.6116
 reltol=1e-3, maximum step 0.2 ns           0.3 us      33          1.5740
 =========================================  ==========  ==========  ========
 
-The whole-circuit benches (hi, lo, idle, ramp) therefore run at reltol=1e-3 with a 0.2 ns maximum step, and
-the gap bench at reltol=1e-3 with 0.1 ns, since 0.2 ns moved gap_ns by 0.055 ns for a saving of 13 %. The gap
-bench was shortened to 0.2 us (100 ns to settle, then two periods), which gave the same gap_ns as 0.3 us. A lo
-run (tt, 1.08 V, 12 us) at the chosen options took 568 CPU s, 47 s a simulated microsecond, because the pump
-switches at 2 MHz once the start-up sequence has ended.
+At tt the 0.2 ns limit was the cheapest setting within the tolerances, but at ff_cold it stopped with a time
+step too small in three benches: hi at 1.32 V at 3.33 us (the 1 : 10 periods, a segment a gate turning off while
+its plate rose), lo at 1.32 V at 0.93 us (just after the reset release), and ramp at 5.26 us. Each stop was
+repeatable, and the log showed the kit's r3_cmc resistors of td_por passing their voltage limits during the
+failed iterations, as in the stops traced above. The idle command's deck of the logic alone, as kit-cell
+transistors, also stopped at tt with the 0.2 ns limit. The hi bench at ff_cold and 1.32 V ran to the end with the
+0.1 ns limit (vout_v 2.4752 V, ripple_mv 29.8, vgs_max_v 1.525 V). Every whole-circuit bench, the gap bench
+and both logic benches therefore run at reltol=1e-3 with a 0.1 ns maximum step.
+
+The gap bench was shortened to 0.15 us (50 ns to settle, then two periods). At tt it gave 1.6116 ns against
+1.6151 ns with 0.2 us and 100 ns to settle, and 1.6151 ns with 0.3 us; at ff_cold 1.3923 ns against 1.3888 ns
+with 0.2 us (nominal sample, reltol=1e-3, 0.1 ns). A sample costs 18 CPU s against 26 s and 38 s. A lo run (tt, 1.08 V, 12 us) with the 0.2 ns limit took 568 CPU s, 47 s a simulated microsecond,
+because the pump switches at 2 MHz once the start-up sequence has ended.

@@ -13,6 +13,7 @@ own raises before the main pump starts and keeps at the highest potential of the
 CLK ──► range_ctrl ──ck──► td_nonoverlap ──p1,p2──┬──► td_driver (x2) ──b1,b2──► td_caps: C1, C2 bottom plates
 RANGE ─►  (logic)  ──en_main, en_full─────────────┤                               │ v1, v2
 td_por ──rst_n──►          ──q1,q2────────────────┼──► td_lshift (x2) ──g1a..g2b──► td_switches ──► VOUT (td_caps: CH)
+                   ──pre, rst_n───────────────────┼──► td_clamp ──────────────────► VOUT and NW held at VIN in start-up
                                                   └──► td_wellpump ──nw──────────► n-well of every series PMOS
 ```
 
@@ -57,48 +58,65 @@ signoff/pending with their measured figures, and `signoff run` prints them.
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the logic netlist and runs the typical benches (hi, lo, idle, ramp, gap), then prints their figures |
-| `make check` | builds from source, runs the measurement tests, then `signoff run` on each configuration in signoff/ |
-| `make sim BENCH=hi CORNER=ss_cold` | one bench at one corner |
-| `make sweep` | every bench at every corner with 150 minutes a run (about 25 CPU hours) |
+| `make` | builds both views of the logic and runs the typical benches (hi, lo, idle, ramp, gap), then prints their figures |
+| `make check` | builds from source, runs the tests, then `signoff run` on each configuration in signoff/ |
+| `make sim BENCH=hi CORNER=ss_cold` | one bench of the sign-off configuration at one corner |
+| `make block BENCH=clamp_tran CORNER=ss_cold` | one block bench of benches/blocks at one corner |
 | `make tables` | regenerates the device tables in tables/ from kit sweeps |
 
 `make check` is the test command, and .ci/run calls it after installing what it uses.
 
-The project needs these tools on the machine: ngspice, Yosys with read_slang, the IHP SG13G2 PDK under
-PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every row of the
-specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which is not a sign-off.
+The project needs these tools on the machine: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with
+read_slang, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages of requirements.txt, and `signoff`,
+the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+(signoff/pending), which is not a sign-off.
 
-The whole-circuit benches (hi, lo, idle and ramp) cost far more than CI can hold. At the sign-off options,
-one hi run at tt and 1.08 V took 80 minutes with six runs on 8 cores (2026-12-23); with 8 runs sharing 8 cores one took 80 to
-100 minutes, and the 25 such runs need about 25 CPU hours, against CI's two hours on 8 cores. CI therefore stops
-each of them at 12 minutes: they fail there, and their rows stand in signoff/pending with the figures of the run
-above. `make sweep` runs the same configuration with 150 minutes a run, and is how the corner figures are made. The
-gap bench, the build and the tests run whole in CI. .ci/run on a clean clone with an empty HOME, on 8 cores,
-took 4919 s on 2026-12-23 and ended in SIGNOFF OPEN: the gap row met, every other row on the pending list.
+## Simulation views
+
+The whole-circuit benches (hi, lo, idle, ramp) run every analog block as transistors. The logic runs as its
+synthesised gate-level netlist in Icarus inside the same ngspice run (d_cosim), behind a kit buffer at
+transistor level on every input and output (blocks/range_ctrl_cosim.spice). The same netlist as kit-cell
+transistors is checked at every corner by the logic_cells bench, which runs reset, the start-up sequence and
+a RANGE change through it and counts every output that differs from the expected one. The kit-cell netlist
+is written by tensiondoubler/logic_netlist.py from Yosys's JSON, because Yosys's own write_spice gives no
+supply pins and orders the cell pins differently from the kit's subcircuits.
+
+Every bench runs at reltol=1e-3 with gear integration and a 0.1 ns step limit. That choice was compared with
+reference runs at reltol=1e-4 on the hi and gap benches at tt, and a 0.2 ns limit, which is cheaper at tt,
+stopped with a time step too small at ff_cold (doc/failures/simulator_timestep.rst).
+
+The logic's own supply current is missing from the whole-circuit figures, because Icarus draws none. The
+logic_cells bench measures it at 20 MHz: 8.3 uA at tt and 11.6 uA at ff_cold (signoff sim of 2026-12-24,
+schematic, reltol=1e-3). In the hi bench this is about 0.4 % of the input current at 1 mA, so eff_pct reads
+about 0.3 points high. The idle bench adds it: it runs the logic's kit cells under the same stimulus and
+reports the sum.
 
 ## Start-up and range changes
 
-After the power-on reset releases, the clock runs at the CLK rate for 32 periods with only the well pump
-switching, so NW reaches about 2 VIN before any main plate moves. The main pump then runs on its 1 : 10 segments
-for 32 more periods, which keeps the thin-oxide pair within 1.65 V while the capacitors are empty. From then on
-the width and rate follow RANGE.
+While the power-on reset is asserted, every phase is low, td_clamp holds NW at VIN through a thick-oxide
+switch, and the output clamp connects VOUT to VIN, so the level shifters have a supply before any main plate
+moves. After the reset releases, the clock runs at the CLK rate for 32 periods with only the well pump
+switching, so NW reaches about 2 VIN. The main pump then runs on its 1 : 10 segments for 32 more periods into
+the clamped output, which charges the flying capacitors to VIN and keeps the thin-oxide pair within 1.65 V.
+Then pre falls, the clamp opens, and the width and rate follow RANGE. The output clamp sits in a well of its
+own, tied to VIN while it conducts and to NW once it is open, because with its bulk on NW at 2 VIN it could
+not carry the load (doc/failures/clamp_body_effect.rst).
 
 RANGE is synchronised to CLK. A rise of RANGE takes effect within about 12 CLK periods (0.6 us at 20 MHz), so
 the load must stay at 100 uA or less until 1 us after RANGE rises, and must be back at 100 uA or less before
-RANGE falls.
+RANGE falls. These waits come from analysis; the transistor bench of both changes is not built yet.
 
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
-| blocks/ | one SPICE subcircuit a leaf block, and the top level that wires them |
-| rtl/ | range_ctrl.sv, the synchroniser, start-up sequencer, divider and clock select |
+| blocks/ | one SPICE subcircuit a leaf block, the top level that wires them, and the mixed-signal view of the logic |
+| rtl/ | range_ctrl.sv, the synchroniser, start-up sequencer, clamp control, divider and clock select |
 | flow/ | the Yosys script that maps range_ctrl to kit cells |
-| benches/ | whole-circuit decks (hi, lo, idle, ramp) and the gap deck; block benches in benches/blocks/ |
-| tensiondoubler/ | measurements, device tables, logic netlist writer |
+| benches/ | whole-circuit decks (hi, lo, idle, ramp), the gap and logic_cells decks; block benches in benches/blocks/ |
+| tensiondoubler/ | measurements, the idle command bench, the logic check, device tables, logic netlist writer, plots |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
 | tables/ | gm/ID, on-resistance, gate capacitance and delay tables, generated by tensiondoubler/tables.py |
-| tests/ | pytest of the measurements, on cases in tests/cases/ |
-| doc/ | design review table and design failure notes |
+| tests/ | pytest of the measurements, the idle command and the logic check, on cases in tests/cases/ |
+| doc/ | design review table, design failure notes and plots |
