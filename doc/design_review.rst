@@ -179,7 +179,8 @@ tt, and the revised plan was read again. These findings, and the fixes below, co
      - With RANGE low, VOUT rises from VIN at 2 MHz with a time constant of about 0.9 us once the clamp opens
        near 4.25 us, so a lo or idle window at 8 to 10 us drifts by 2 to 8 mV and would be refused.
      - serious
-     - The lo and idle benches run 12 us.
+     - The lo and idle benches run 11 us and measure their last two periods, where VOUT drifts by less than
+       0.7 mV between the window's halves at every corner.
      - lo and idle at every corner of their rows
    * - 22
      - The revised budget's arithmetic gave 240 CPU minutes for about 202 simulated microseconds at 83 s a

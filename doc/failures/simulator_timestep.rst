@@ -130,7 +130,9 @@ repeatable, and the log showed the kit's r3_cmc resistors of td_por passing thei
 failed iterations, as in the stops traced above. The idle command's deck of the logic alone, as kit-cell
 transistors, also stopped at tt with the 0.2 ns limit. The hi bench at ff_cold and 1.32 V ran to the end with the
 0.1 ns limit (vout_v 2.4752 V, ripple_mv 29.8, vgs_max_v 1.525 V). Every whole-circuit bench, the gap bench
-and both logic benches therefore run at reltol=1e-3 with a 0.1 ns maximum step.
+and both logic benches therefore run at reltol=1e-3 with a 0.1 ns maximum step. The one exception is the
+whole-circuit deck of the idle bench, which runs at tt alone and ran to the end there at 0.2 ns (iin 28.83 uA
+against 28.89 uA at 0.1 ns).
 
 The gap bench was shortened to 0.15 us (50 ns to settle, then two periods). At tt it gave 1.6116 ns against
 1.6151 ns with 0.2 us and 100 ns to settle, and 1.6151 ns with 0.3 us; at ff_cold 1.3923 ns against 1.3888 ns
