@@ -167,6 +167,7 @@ tt, and the revised plan was read again. These findings, and the fixes below, co
        1.32 V) never finished.
      - moderate
      - The ripple budget is taken from runs, not computed. CH is raised where the margin stays under 10 mV.
+       The least margin read 12.3 mV (37.7 mV at ss_cold and 1.08 V, in CI), so CH stays at 600 pF.
      - ripple_hi and ripple_lo at both supplies, four corners
    * - 20
      - In reset NW sat a threshold below VIN, fed by an NMOS diode, while a first clamp drew VOUT to 0.87 V. The
@@ -187,7 +188,8 @@ tt, and the revised plan was read again. These findings, and the fixes below, co
        microsecond, which is 279. The whole sign-off is about 450 CPU minutes, 57 minutes on 8 cores.
      - moderate
      - Budget restated. The sign-off run must stay under 60 minutes on 8 cores and aims at 30.
-     - CI wall time and CPU minutes in the README
+     - CI wall time and CPU minutes in the README. The last run took 3796 s and 471 CPU minutes, still over
+       the bound (listed as pending)
    * - 23
      - With the logic in Icarus, the idle figure leaves out the logic's own current (about 8 uA at 20 MHz), so
        the binding row could not see it double.

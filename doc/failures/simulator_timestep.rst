@@ -138,3 +138,36 @@ The gap bench was shortened to 0.15 us (50 ns to settle, then two periods). At t
 1.6151 ns with 0.2 us and 100 ns to settle, and 1.6151 ns with 0.3 us; at ff_cold 1.3923 ns against 1.3888 ns
 with 0.2 us (nominal sample, reltol=1e-3, 0.1 ns). A sample costs 18 CPU s against 26 s and 38 s. A lo run (tt, 1.08 V, 12 us) with the 0.2 ns limit took 568 CPU s, 47 s a simulated microsecond,
 because the pump switches at 2 MHz once the start-up sequence has ended.
+
+Cost in CI
+----------
+
+The first .ci/run with every whole-circuit row judged (clean clone, empty HOME, 8 cores, 2026-12-24, commit
+bb883df) took 3825 s, with 27,655 CPU s of user time, and ended in SIGNOFF OPEN with every built row met. Each
+run had one core, and its time below is the time from its deck being written to its waveform being written.
+
+==================================  =========  ============  =====================
+bench                               length     s a run       s a simulated us
+==================================  =========  ============  =====================
+hi (12 runs)                        6 us       749 to 908    125 to 151
+lo (8 runs)                         12 us      822 to 1118   68 to 93
+ramp (4 runs)                       10 us      925 to 1023   93 to 102
+idle, whole circuit, 0.1 ns         12 us      888           74
+idle, logic as kit cells            7 us       768           110
+logic_cells (4 runs)                5.7 us     617 to 665    108 to 117
+gap (120 samples)                   0.15 us    17 a sample
+==================================  =========  ============  =====================
+
+The signoff run submits its runs in the order of the specification's rows, so the idle bench starts after the
+gap samples and ended the run about 15 minutes after them. The lo and idle runs were then cut to 11 us with a
+two-period window, and the idle bench's whole-circuit deck, which runs at tt alone, went to a 0.2 ns limit.
+Read from the waveforms of that run, the lo window at 11 us drifts by 0.64 mV at most between its halves (ss_cold,
+1.08 V), and its output moves by 0.4 mV or less against the 12 us, four-period figure.
+
+The second .ci/run, with those cuts (clean clone, empty HOME, 8 cores, 2026-12-24, commit f98b3ca), took 3796 s
+and 28,259 CPU s of user time, against 3825 s before. The lo runs ended sooner, but the tail did not move: the
+idle bench's deck of the logic alone and the four logic_cells runs, all kit-cell transistors at about 110 s a
+simulated microsecond, still start after the gap samples and take 11 to 13 minutes. The sign-off run is
+therefore about 3 minutes over its 60-minute bound. Shortening the logic decks, or the start-up sequence they
+must run through, is what is left to cut.
+
