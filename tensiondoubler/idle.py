@@ -1,7 +1,6 @@
 """No-load input current: the whole circuit with the mixed-signal logic, plus the logic alone as kit-cell transistors."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -215,13 +214,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(result)
 
 
 if __name__ == "__main__":

@@ -297,10 +297,16 @@ def main(argv=None):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    return report(result)
+
+
+def report(result):
+    """Print the figures as name = value, or none of them if one is not finite; returns the exit status."""
     for name, value in result.items():
         if not math.isfinite(value):
             print(f"error: {name} is {value}", file=sys.stderr)
             return 1
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
 
