@@ -16,7 +16,7 @@ rrange range 0 1k
 
 xtd vin vout clk range 0 tensiondoubler
 
-.tran 0.1n 11u 0 0.2n
+.tran 0.1n 9.4u 0 0.2n
 .control
 * the logic bridges would otherwise set trtol to 1 for the whole circuit
 set xtrtol=7

@@ -40,8 +40,8 @@ Findings on the plan
      - With empty capacitors a flying top plate falls below 0 V and meets the other plate at 2 VIN, so the
        thin-oxide pair sees up to 2.9 V.
      - serious
-     - The first 32 main periods run the 1 : 10 segments alone, every phase is low in reset, and vgs_max_v is
-       held to 1.65 V.
+     - The first main periods run the 1 : 10 segments alone (32 in the plan, 16 since D2), every phase is low
+       in reset, and vgs_max_v is held to 1.65 V.
      - vgs_ramp row (ramp bench, four corners); vgs_hi row (hi bench at 1.32 V)
    * - 5
      - With the clock stopped and one phase high, a well-pump flying node follows VIN while NW lags a diode
@@ -180,8 +180,9 @@ tt, and the revised plan was read again. These findings, and the fixes below, co
      - With RANGE low, VOUT rises from VIN at 2 MHz with a time constant of about 0.9 us once the clamp opens
        near 4.25 us, so a lo or idle window at 8 to 10 us drifts by 2 to 8 mV and would be refused.
      - serious
-     - The lo and idle benches run 11 us and measure their last two periods, where VOUT drifts by less than
-       0.7 mV between the window's halves at every corner.
+     - The lo and idle benches measure their last two periods and run long enough for VOUT to drift by less
+       than 0.7 mV between the window's halves at every corner: 11 us with the first start-up sequence, 9.4 us
+       since it was halved (D2).
      - lo and idle at every corner of their rows
    * - 22
      - The revised budget's arithmetic gave 240 CPU minutes for about 202 simulated microseconds at 83 s a
@@ -221,3 +222,14 @@ Findings met in design
      - serious
      - td_nonoverlap takes an enable (rst_n) that holds all four phases low.
      - ramp bench (well_margin_v, aux_margin_v)
+   * - D2
+     - The sign-off run took 3796 s on 8 cores, over its 60-minute bound. The start-up sequence of 64 CLK
+       periods was 3.2 us of every 6 us hi run, and the kit-cell logic decks that end the run spent as long in
+       it. In the hi bench at ss_cold and 1.08 V, NW was within 10 mV of its final value 16 periods after the
+       reset release, and the flying capacitors were within 12 mV of VIN after 16 periods on the 1 : 10
+       segments.
+     - moderate
+     - Each part of the sequence is 16 CLK periods (count[4] in place of count[5]), which also brings the
+       output up 1.6 us sooner. hi runs 4.8 us, lo and idle 9.4 us, logic_cells 4.1 us.
+     - vgs_ramp, vgs_hi, well_margin, clamp_ramp, clamp_lo and logic_cells rows at four corners; CI wall time
+       in the README

@@ -26,20 +26,20 @@ module range_ctrl (
         else          range_sync <= {range_sync[0], range_i};
 
     // start-up sequence
-    // count[5] is high for clk periods 32 to 63, and the counter parks at zero
-    // once en_main is up, so done stays high from period 64 on.
-    logic [5:0] count;
+    // count[4] is high for clk periods 16 to 31, and the counter parks at zero
+    // once en_main is up, so done stays high from period 32 on.
+    logic [4:0] count;
     logic       done;
 
-    assign done = en_main & ~count[5];
+    assign done = en_main & ~count[4];
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             count   <= '0;
             en_main <= 1'b0;
         end else begin
-            if (!done) count <= count + 6'd1;
-            if (count[5]) en_main <= 1'b1;
+            if (!done) count <= count + 5'd1;
+            if (count[4]) en_main <= 1'b1;
         end
 
     // output clamp, closed from reset until the sequence ends

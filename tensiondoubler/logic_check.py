@@ -15,6 +15,8 @@ OUTPUTS = ("ck", "en_main", "en_full", "pre")
 LOW, HIGH = 0.2, 0.8
 # intervals between input edges shorter than this are not sampled
 SHORTEST = 4e-9
+# the start-up counter's top bit: en_main after 16 clk periods, done after 32
+TOP = 4
 
 
 class CheckError(Exception):
@@ -43,7 +45,7 @@ class RangeCtrl:
 
     @property
     def done(self):
-        return self.en_main & (1 - (self.count >> 5 & 1))
+        return self.en_main & (1 - (self.count >> TOP & 1))
 
     def set_reset(self, rst_n):
         self.rst_n = rst_n
@@ -57,10 +59,10 @@ class RangeCtrl:
         if self.reset_n:
             done, range_late = self.done, self.range_sync[1]
             self.range_sync = [range_i, self.range_sync[0]]
-            if self.count >> 5 & 1:
+            if self.count >> TOP & 1:
                 self.en_main = 1
             if not done:
-                self.count = (self.count + 1) & 0x3F
+                self.count = (self.count + 1) % (2 << TOP)
             self.pre = 1 - done
             if self.sel_fast:
                 self.phase, self.div = 0, 0

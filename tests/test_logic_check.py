@@ -6,7 +6,7 @@ from tensiondoubler import logic_check
 from tensiondoubler.measure import MeasureError, read_waves
 
 CASES = Path(__file__).parent / "cases"
-WINDOW = ["--current-window", "3.5u", "3.9u"]
+WINDOW = ["--current-window", "1.9u", "2.3u"]
 
 
 def failures(name):
@@ -43,5 +43,5 @@ def test_unreadable_waveforms_fail_loudly(case, capsys):
 
 
 def test_current_window_outside_full_rate_is_refused(capsys):
-    assert logic_check.main([str(CASES / "logic_right.txt"), "--current-window", "4.2u", "4.6u"]) == 1
+    assert logic_check.main([str(CASES / "logic_right.txt"), "--current-window", "2.7u", "3.1u"]) == 1
     assert "failures" not in capsys.readouterr().out

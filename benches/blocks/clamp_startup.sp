@@ -12,8 +12,8 @@ rsupply supply vin 0.5
 xpor vin rst_n 0 td_por
 crst rst_n 0 30f
 
-* PRE follows the supply through 1 kohm and falls 64 periods after the reset release
-bpre presource 0 v=v(supply)*min(1, max(0, ({trel+64*period}-time)/1n))
+* PRE follows the supply through 1 kohm and falls 32 periods after the reset release
+bpre presource 0 v=v(supply)*min(1, max(0, ({trel+32*period}-time)/1n))
 rpre presource pre 1k
 cpre pre 0 30f
 
@@ -50,12 +50,12 @@ tran 1n 5u
 let release = v(rst_n) - 0.5 * v(vin)
 meas tran t_rel when release=0 rise=1 td=10n
 meas tran vin_rel find v(vin) at=t_rel
-let tstop = t_rel + 64 * 50n + 0.2u
-let tpre = t_rel + 64 * 50n
+let tstop = t_rel + 32 * 50n + 0.2u
+let tpre = t_rel + 32 * 50n
 let tb = t_rel - 1n
 let tq = t_rel + 0.1u
 let tend = tpre - 1n
-let tmain = t_rel + 32 * 50n
+let tmain = t_rel + 16 * 50n
 let tcaught = t_rel + 0.5u
 set trel = $&t_rel
 set release_v = $&vin_rel

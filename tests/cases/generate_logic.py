@@ -12,7 +12,7 @@ VDD = 1.2
 EDGE = 0.2e-9
 PERIOD = 50e-9
 FIRST_RISE = 24.5e-9
-STOP = 5.7e-6
+STOP = 4.1e-6
 
 
 def rise(k):
@@ -51,37 +51,37 @@ def divided(first, last):
 
 
 def right():
-    """rst_n up at 100.5 ns and down again at 5500.5 ns; RANGE low from 3900.5 to 4900.5 ns.
+    """rst_n up at 100.5 ns and down again at 3900.5 ns; RANGE low from 2300.5 to 3300.5 ns.
 
     ck follows clk from the falling edge after the second clk edge of the released reset, so its first rising edge
-    is clk edge 4. en_main rises 32 periods later (edge 36), pre falls and en_full rises 32 after that (edge 68).
-    RANGE low reaches en_full through two synchroniser stages (edge 80), ck stops on the next falling edge and
-    is divided by ten from edge 85. RANGE high again moves ck back on the first falling edge with the divided
-    clock low (after edge 100), and en_full follows at edge 101. The reset stops ck and restores every output.
+    is clk edge 4. en_main rises 16 periods later (edge 20), pre falls and en_full rises 16 after that (edge 36).
+    RANGE low reaches en_full through two synchroniser stages (edge 48), ck stops on the next falling edge and
+    is divided by ten from edge 53. RANGE high again moves ck back on the first falling edge with the divided
+    clock low (after edge 68), and en_full follows at edge 69. The reset stops ck and restores every output.
     """
-    release, again = 100.5e-9, 5500.5e-9
-    ck = gated(4, 81) + divided(85, 101) + [step for step in clock() if fall(100) <= step[0] < again]
+    release, again = 100.5e-9, 3900.5e-9
+    ck = gated(4, 49) + divided(53, 69) + [step for step in clock() if fall(68) <= step[0] < again]
     if ck[-1][1]:
         ck.append((again, 0))
     return {
         "clk": clock(),
         "rst_n": levels(0, [(release, 1), (again, 0)]),
-        "range_i": levels(1, [(3900.5e-9, 0), (4900.5e-9, 1)]),
+        "range_i": levels(1, [(2300.5e-9, 0), (3300.5e-9, 1)]),
         "ck": levels(0, ck),
-        "en_main": levels(0, [(rise(36), 1), (again, 0)]),
-        "en_full": levels(0, [(rise(68), 1), (rise(80), 0), (rise(101), 1), (again, 0)]),
-        "pre": levels(1, [(rise(68), 0), (again, 1)]),
+        "en_main": levels(0, [(rise(20), 1), (again, 0)]),
+        "en_full": levels(0, [(rise(36), 1), (rise(48), 0), (rise(69), 1), (again, 0)]),
+        "pre": levels(1, [(rise(36), 0), (again, 1)]),
     }
 
 
 def wrong(kind):
     waves = right()
     if kind == "main_early":
-        waves["en_main"] = levels(0, [(rise(35), 1), (5500.5e-9, 0)])
+        waves["en_main"] = levels(0, [(rise(19), 1), (3900.5e-9, 0)])
     elif kind == "pre_stuck":
         waves["pre"] = levels(1, [])
     elif kind == "ck_undivided":
-        waves["ck"] = levels(0, [step for step in clock() if fall(3) <= step[0] < 5500.5e-9])
+        waves["ck"] = levels(0, [step for step in clock() if fall(3) <= step[0] < 3900.5e-9])
     return waves
 
 

@@ -117,8 +117,8 @@ reports the sum.
 
 While the power-on reset is asserted, every phase is low, td_clamp holds NW at VIN through a thick-oxide
 switch, and the output clamp connects VOUT to VIN, so the level shifters have a supply before any main plate
-moves. After the reset releases, the clock runs at the CLK rate for 32 periods with only the well pump
-switching, so NW reaches about 2 VIN. The main pump then runs on its 1 : 10 segments for 32 more periods into
+moves. After the reset releases, the clock runs at the CLK rate for 16 periods with only the well pump
+switching, so NW reaches about 2 VIN. The main pump then runs on its 1 : 10 segments for 16 more periods into
 the clamped output, which charges the flying capacitors to VIN and keeps the thin-oxide pair within 1.65 V.
 Then pre falls, the clamp opens, and the width and rate follow RANGE. The output clamp sits in a well of its
 own, tied to VIN while it conducts and to NW once it is open, because with its bulk on NW at 2 VIN it could
