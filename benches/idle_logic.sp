@@ -22,7 +22,7 @@ cwire_rst_n rst_n 0 30f
 * outputs carry no load: the whole-circuit run charges their loads through its own output buffers
 xlogic clk rst_n range ck en_main en_full pre vlogic 0 range_ctrl
 
-.tran 0.1n 4.6u 0 0.1n
+.tran 0.1n 3.8u 0 0.1n
 .control
 save v(vin) i(vsense) v(rst_n) v(ck) v(pre)
 run

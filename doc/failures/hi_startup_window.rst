@@ -28,3 +28,8 @@ The first of the two fixes was built as td_clamp. The output clamp holds VOUT ne
 the start-up sequence ends, so the level shifters have a supply before the first main plate moves, and the
 full width starts from VIN. In the hi bench at ss_cold and 1.08 V the window now reads 1.959 V and 37.6 mV of
 ripple, and it passes the settled-window rule (signoff sim of 2026-12-24, schematic, reltol=1e-3, 0.1 ns).
+
+The start-up sequence was later halved to 16 periods of well pump and 16 of the 1 : 10 segments (design review,
+D2). The full width now starts about 1.6 us sooner, and the hi run ends at 4.8 us. In the hi bench at ss_cold and
+1.08 V the output was within 1 mV of its settled value from 3.6 us, and the window from 3.8 to 4.8 us read
+1.959 V and 32.2 mV of ripple (signoff sim of 2026-12-24, schematic).

@@ -171,3 +171,26 @@ simulated microsecond, still start after the gap samples and take 11 to 13 minut
 therefore about 3 minutes over its 60-minute bound. Shortening the logic decks, or the start-up sequence they
 must run through, is what is left to cut.
 
+The start-up sequence was then halved to 16 + 16 CLK periods (design review, D2), and hi went to 4.8 us, lo and
+idle to 9.4 us, the idle logic deck to 4.6 us and logic_cells to 4.1 us. The third .ci/run (clean clone, empty
+HOME, 8 cores, 2026-12-24, commit 93772a5) took 3912 s and ended in SIGNOFF OPEN with every built row met. Its
+runs took 30,050 s in all, summed over the run times below (each ngspice run has one core; user time was not
+recorded for this run).
+
+==================================  =========  ============  =====================
+bench                               length     s a run       s a simulated us
+==================================  =========  ============  =====================
+hi (12 runs)                        4.8 us     759 to 971    158 to 202
+lo (8 runs)                         9.4 us     906 to 1022   96 to 109
+ramp (4 runs)                       10 us      1462 to 1539  146 to 154
+idle, whole circuit, 0.2 ns         9.4 us     531           56
+idle, logic as kit cells            4.6 us     572           124
+logic_cells (4 runs)                4.1 us     500 to 514    122 to 125
+gap (120 samples)                   0.15 us    18 to 37 a sample
+==================================  =========  ============  =====================
+
+The machine ran slower than in the runs above. The unchanged hi deck of commit f98b3ca (6 us, tt, 1.08 V), run
+again beside the new one on the same machine just before this CI run, took 914 s against 714 s in the second
+.ci/run, and the new 4.8 us deck took 777 s, 15 % less. The idle bench started at 3315 s, after the last gap
+sample, and its logic deck ended the run 572 s later.
+

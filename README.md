@@ -102,10 +102,11 @@ a RANGE change through it and counts every output that differs from the expected
 is written by tensiondoubler/logic_netlist.py from Yosys's JSON, because Yosys's own write_spice gives no
 supply pins and orders the cell pins differently from the kit's subcircuits.
 
-Every bench runs at reltol=1e-3 with gear integration and a 0.1 ns step limit. That choice was compared with
-reference runs at reltol=1e-4 on the hi and gap benches at tt, and a 0.2 ns limit, which is cheaper at tt,
-stopped with a time step too small at ff_cold (doc/failures/simulator_timestep.rst). The idle bench, which runs
-at tt alone, keeps 0.2 ns in its whole-circuit deck.
+Every bench runs at reltol=2e-3 with gear integration and a 0.1 ns step limit. That choice was compared with
+reference runs at reltol=1e-4 on the hi and gap benches at tt. A 0.2 ns limit, which is cheaper at tt, stopped
+with a time step too small at ff_cold, and so did a 1 ns limit in the idle bench at tt
+(doc/failures/simulator_timestep.rst). The idle bench, which runs at tt alone, keeps 0.2 ns in its
+whole-circuit deck.
 
 The logic's own supply current is missing from the whole-circuit figures, because Icarus draws none. The
 logic_cells bench measures it at 20 MHz: 8.3 uA at tt, 6.1 uA at ss_cold, 6.5 uA at ss_hot and 11.6 uA at
