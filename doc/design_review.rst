@@ -189,8 +189,7 @@ tt, and the revised plan was read again. These findings, and the fixes below, co
        microsecond, which is 279. The whole sign-off is about 450 CPU minutes, 57 minutes on 8 cores.
      - moderate
      - Budget restated. The sign-off run must stay under 60 minutes on 8 cores and aims at 30.
-     - CI wall time and CPU minutes in the README. The last run took 3796 s and 471 CPU minutes, still over
-       the bound (listed as pending)
+     - CI wall time and CPU minutes in the README. After D2 and D3 the run took 2978 s and 378 CPU minutes
    * - 23
      - With the logic in Icarus, the idle figure leaves out the logic's own current (about 8 uA at 20 MHz), so
        the binding row could not see it double.
@@ -233,3 +232,11 @@ Findings met in design
        output up 1.6 us sooner. hi runs 4.8 us, lo and idle 9.4 us, logic_cells 4.1 us.
      - vgs_ramp, vgs_hi, well_margin, clamp_ramp, clamp_lo and logic_cells rows at four corners; CI wall time
        in the README
+   * - D3
+     - With the sequence halved, the sign-off run still took 3912 s, on a machine that ran the unchanged hi
+       deck 28 % slower than in the run before. While the pump switches, the steps are set by the Newton and
+       truncation tolerances rather than by the 0.1 ns limit.
+     - moderate
+     - Every bench runs at reltol=2e-3, within the tolerances of the reference runs at reltol=1e-4 on the hi
+       and gap benches, and the idle bench's logic deck runs 3.8 us.
+     - CI wall time in the README; step-control tables in the simulator note

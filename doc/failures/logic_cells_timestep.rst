@@ -13,3 +13,6 @@ it ran to the end at tt and ff_cold in about 9.5 minutes each, with no failure (
 The same bench showed the kit-cell netlist without the pre port, because the netlist writer still held the port
 list from before the clamp control was added to the logic. It now writes all seven ports and refuses a module
 whose ports differ from them.
+
+Since the start-up sequence was halved, the bench runs 4.1 us. At reltol=2e-3 it ran to the end at the four
+corners with no failure (decks of the third .ci/run, 2026-12-24, schematic).

@@ -194,3 +194,67 @@ again beside the new one on the same machine just before this CI run, took 914 s
 .ci/run, and the new 4.8 us deck took 777 s, 15 % less. The idle bench started at 3315 s, after the last gap
 sample, and its logic deck ended the run 572 s later.
 
+
+Third choice of step control
+----------------------------
+
+With the sequence halved, the run was still over its bound. While the pump switches, the step limit does not
+set the cost: a gap sample at tt took 7808 Newton iterations at 0.1 ns and 7802 at 1 ns, with 2064 and 979
+accepted points. So the tolerance was loosened once more and checked against a reference run at reltol=1e-4
+with the 0.1 ns step limit. The hi bench (tt, 1.08 V, 4.8 us) and one
+mismatch sample of the gap bench (tt, sample 1) were run on 2026-12-24 from the decks of the third .ci/run
+(schematic). The tolerances are those of the first choice.
+
+========================================  =========  =========  =========  ========  ==========  ===============
+hi bench, tt, 1.08 V, 4.8 us              CPU s      vout_v     ripple_mv  eff_pct   vgs_max_v   well_margin_v
+========================================  =========  =========  =========  ========  ==========  ===============
+reltol=1e-4 (reference)                   1486       1.99360    24.338     79.545    1.2913      -0.0240
+reltol=1e-3                               716        1.99346    24.372     79.513    1.2912      -0.0271
+reltol=2e-3                               586        1.99326    24.364     79.476    1.2917      -0.0297
+========================================  =========  =========  =========  ========  ==========  ===============
+
+=========================================  ==========  ========
+gap bench, tt, sample 1, 0.15 us           CPU s       gap_ns
+=========================================  ==========  ========
+reltol=1e-4 (reference)                    57          1.6813
+reltol=1e-3                                24          1.6667
+reltol=2e-3                                19          1.6457
+=========================================  ==========  ========
+
+The reltol=1e-3 row of the hi bench gives the figures of the third .ci/run. Its CPU time is that of a run with
+trtol=10 beside the reltol=2e-3 run, which gave exactly the same figures as the default: with XSPICE devices in
+the circuit, ngspice sets trtol to xtrtol (7) for the whole run, so trtol is not a setting these benches can
+use. In the gap bench, which has no XSPICE device, trtol=10 saved 11 % and moved gap_ns by 0.017 ns.
+
+At ff_cold, where the 0.2 ns limit had stopped, reltol=2e-3 ran to the end in every run tried: hi at 1.32 V
+(4.8 us: vout_v 2.4752 V, ripple_mv 29.72, vgs_max_v 1.5255 V, well_margin_v -0.0955 V, against 2.4752 V, 29.81,
+1.5253 V and -0.0894 V at reltol=1e-3), lo at 1.32 V through its first 3 us (past the point where 0.2 ns had
+stopped, 0.93 us), and ramp through 10 us (well_margin_v -0.0745 V against -0.0683 V, vgs_max_v 1.3176 V against
+1.3135 V). logic_cells ran to the end at the four corners with no failure, and its input current moved by 2.1 %
+at most. The idle bench at tt read 38.12 uA against 37.99 uA. Side by side on the same machine, reltol=2e-3 took
+18 % less CPU time than reltol=1e-3 in hi at tt, 16 % in hi at ff_cold, 21 % in lo and 8 % in ramp; the kit-cell
+logic decks, which spend most of their steps at the 0.1 ns limit, gained nothing.
+
+A 1 ns limit in the idle bench's whole-circuit deck stopped at 0.98 us at tt, just after the reset release, so
+that deck keeps 0.2 ns. The idle bench's logic deck was cut to 3.8 us, where its ck is divided from 2.7 us on:
+its current over the last two periods read 8.7808 uA against 8.7802 uA at 4.6 us.
+
+The fourth .ci/run, at reltol=2e-3 with the idle logic deck at 3.8 us (clean clone, empty HOME, 8 cores,
+2026-12-24, commit 094bfb2), took 2978 s and 22,660 CPU s of user time, and ended in SIGNOFF OPEN with every
+built row met. No run stopped.
+
+==================================  =========  ============  =====================
+bench                               length     s a run       s a simulated us
+==================================  =========  ============  =====================
+hi (12 runs)                        4.8 us     612 to 693    128 to 144
+lo (8 runs)                         9.4 us     767 to 884    82 to 94
+ramp (4 runs)                       10 us      989 to 1091   99 to 109
+idle, whole circuit, 0.2 ns         9.4 us     407           43
+idle, logic as kit cells            3.8 us     397           104
+logic_cells (4 runs)                4.1 us     419 to 427    102 to 104
+gap (120 samples)                   0.15 us    13 to 23 a sample
+==================================  =========  ============  =====================
+
+The machine ran faster than in the third run: the ramp runs, which the tolerance change sped by about 8 %, took
+about 30 % less time. The idle bench started at 2534 s and ended the run 408 s later. The run is within its
+60-minute bound by about 10 minutes, and not within the 30 minutes that CI aims at.

@@ -30,7 +30,7 @@ td_por ──rst_n──►          ──q1,q2──────────�
 ## Results
 
 Every figure below comes from one `signoff run` in .ci/run on a clean clone with an empty HOME (8 cores,
-2026-12-24, commit f98b3ca), which ended in SIGNOFF OPEN: every row that is built was met, and the six rows
+2026-12-24, commit 094bfb2), which ended in SIGNOFF OPEN: every row that is built was met, and the six rows
 whose parts are not built yet (the model, the logic bench and reset test, the flow) stand on the pending list.
 Each figure is from the transistor schematic, with the logic in Icarus behind kit buffers (no block is drawn
 yet). The supply of each figure is given where a row holds several.
@@ -39,37 +39,39 @@ yet). The supply of each figure is given where a row holds several.
 | --- | --- | --- | --- | --- | --- |
 | vout_hi, boost_hi_tt (1 mA, 1.08 V) | 1.90 V min | 1.993 V | 1.958 V | 1.957 V | 1.993 V |
 | vout_lo, boost_lo_tt (100 uA, 1.08 V) | 1.90 V min | 2.027 V | 2.013 V | 2.007 V | 2.020 V |
-| efficiency (1 mA, 1.2 V) | 65 % min | 78.8 % | 78.7 % | 78.1 % | 78.3 % |
-| ripple_hi at 1.08 V | 50 mV max | 25.0 mV | 37.7 mV | 28.4 mV | 28.3 mV |
-| ripple_hi at 1.32 V | 50 mV max | 25.1 mV | 30.9 mV | 27.0 mV | 29.8 mV |
+| efficiency (1 mA, 1.2 V) | 65 % min | 78.8 % | 78.8 % | 78.1 % | 78.3 % |
+| ripple_hi at 1.08 V | 50 mV max | 24.4 mV | 32.2 mV | 27.1 mV | 28.3 mV |
+| ripple_hi at 1.32 V | 50 mV max | 25.0 mV | 30.7 mV | 26.9 mV | 29.7 mV |
 | ripple_lo at 1.08 V | 50 mV max | 15.8 mV | 18.1 mV | 15.6 mV | 21.4 mV |
 | ripple_lo at 1.32 V | 50 mV max | 18.1 mV | 20.2 mV | 17.9 mV | 23.1 mV |
-| well_margin (ramp, 1.2 V) | -0.25 V min | -0.051 V | -0.041 V | -0.044 V | -0.065 V |
-| startup (ramp, 1.2 V) | 1.90 V min | 2.240 V | 2.216 V | 2.210 V | 2.235 V |
-| t90 (stretch) | 5 us max | 2.14 us | 2.62 us | 2.22 us | 1.89 us |
-| gap, mean less 3 sigma of 30 samples | 0.5 ns min | 1.26 ns | 1.89 ns | 1.32 ns | 1.10 ns |
-| iq_idle (no load, RANGE low) | 100 uA max | 38.4 uA | | | |
+| well_margin (ramp, 1.2 V) | -0.25 V min | -0.058 V | -0.043 V | -0.049 V | -0.074 V |
+| startup (ramp, 1.2 V) | 1.90 V min | 2.240 V | 2.216 V | 2.209 V | 2.235 V |
+| t90 (stretch) | 5 us max | 0.54 us | 1.02 us | 0.62 us | 0.29 us |
+| gap, mean less 3 sigma of 30 samples | 0.5 ns min | 1.24 ns | 1.88 ns | 1.32 ns | 1.05 ns |
+| iq_idle (no load, RANGE low) | 100 uA max | 38.1 uA | | | |
 | eff_typical (stretch) | 75 % min | 78.8 % | | | |
-| vgs_ramp (own row) | 1.65 V max | 1.30 V | 1.29 V | 1.29 V | 1.31 V |
-| vgs_hi at 1.32 V (own row) | 1.65 V max | 1.57 V | 1.58 V | 1.57 V | 1.53 V |
+| vgs_ramp (own row) | 1.65 V max | 1.30 V | 1.29 V | 1.29 V | 1.32 V |
+| vgs_hi at 1.32 V (own row) | 1.65 V max | 1.57 V | 1.58 V | 1.56 V | 1.53 V |
 | clamp_ramp (own row) | -0.25 V min | -0.143 V | -0.190 V | -0.134 V | -0.151 V |
 | clamp_lo, worst of 1.08 and 1.32 V (own row) | -0.25 V min | -0.159 V | -0.204 V | -0.159 V | -0.165 V |
 | well_margin_lo, worst of 1.08 and 1.32 V (own row) | -0.25 V min | -0.084 V | -0.098 V | -0.075 V | -0.091 V |
 | logic_cells failures (own row) | 0 max | 0 | 0 | 0 | 0 |
-| aux_margin_v of the ramp bench (recorded) | | -0.369 V | -0.410 V | -0.355 V | -0.358 V |
+| aux_margin_v of the ramp bench (recorded) | | -0.369 V | -0.409 V | -0.355 V | -0.357 V |
 
-iq_idle is the sum of 29.3 uA drawn by the whole circuit and 9.1 uA drawn by the logic's kit cells under the
-same stimulus. The least ripple margin is 12.3 mV (ripple_hi at ss_cold and 1.08 V), so the hold capacitor was
+iq_idle is the sum of 29.3 uA drawn by the whole circuit and 8.8 uA drawn by the logic's kit cells under the
+same stimulus. The least ripple margin is 17.8 mV (ripple_hi at ss_cold and 1.08 V), so the hold capacitor was
 not enlarged. The well pump's own PMOS margin (aux_margin_v) read -0.49 V in the first circuit, which had no
 start-up clamp, and now reads -0.36 to -0.41 V. The start-up at ss_cold is plotted below (ramp bench, from the
-schematic, the same deck and options as in CI, drawn by tensiondoubler/plot_ramp.py).
+schematic, drawn by tensiondoubler/plot_ramp.py from a signoff sim with the present start-up sequence at
+reltol=1e-3; its well_margin_v at ss_cold, -0.041 V, is within 3 mV of the CI run's).
 
 ![Start-up ramp at ss_cold](doc/plots/ramp_ss_cold.png)
 
-The run took 3796 s of wall time and 471 CPU minutes (28,259 s of user time). That is over the 60 minutes that
-the sign-off run must stay within on 8 cores. The runs are submitted in the order of the specification's rows,
-so the idle bench and the four logic_cells runs start only after the 120 gap samples and form the last 13
-minutes of the run (doc/failures/simulator_timestep.rst gives the cost of each bench).
+The run took 2978 s of wall time and 378 CPU minutes (22,660 s of user time), within the 60 minutes that the
+sign-off run must stay within on 8 cores. The machine's speed varies: the run before, at commit 93772a5 with
+reltol=1e-3, took 3912 s, and its ramp runs took 1462 to 1539 s against 989 to 1091 s here, although the
+tolerance change saves only about 8 % in that bench (doc/failures/simulator_timestep.rst gives the cost of each
+bench).
 
 The limits are the specification's. Rows not met yet, and the parts not built yet, are listed in
 signoff/pending with their reasons, and `signoff run` prints them.
@@ -109,7 +111,7 @@ with a time step too small at ff_cold, and so did a 1 ns limit in the idle bench
 whole-circuit deck.
 
 The logic's own supply current is missing from the whole-circuit figures, because Icarus draws none. The
-logic_cells bench measures it at 20 MHz: 8.3 uA at tt, 6.1 uA at ss_cold, 6.5 uA at ss_hot and 11.6 uA at
+logic_cells bench measures it at 20 MHz: 8.0 uA at tt, 5.9 uA at ss_cold, 6.4 uA at ss_hot and 11.1 uA at
 ff_cold (the CI run above, schematic). In the hi bench at 1.2 V this is about 0.35 % of the input current at
 1 mA, so eff_pct reads about 0.3 points high. The idle bench adds it: it runs the logic's kit cells under the same stimulus and
 reports the sum.
