@@ -4,14 +4,14 @@ IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 BUILD ?= build
 CONFIG ?= signoff/tensiondoubler.toml
-BENCHES ?= hi lo idle ramp gap logic_cells
+BENCHES ?= hi lo idle ramp range gap logic_cells
 BENCH ?= hi
 CORNER ?= tt
 
 # every configuration in signoff/ but the locked files it includes
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sim block check test signoff clean
+.PHONY: all build layout extracted plots tables sim block check test signoff clean
 
 all: build
 	@for bench in $(BENCHES); do \
@@ -23,8 +23,31 @@ all: build
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-# both views of the logic: kit-cell transistors and the gate-level netlist for d_cosim
-build: $(BUILD)/range_ctrl.spice $(BUILD)/range_ctrl.vvp
+# both views of the logic: kit-cell transistors and the gate-level netlist for d_cosim, and the drawn blocks
+build: $(BUILD)/range_ctrl.spice $(BUILD)/range_ctrl.vvp layout extracted
+
+LAYOUT_CELLS = td_switches td_wellpump td_lshift
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/draw.py blocks/%.spice
+	$(PYTHON) layout/draw.py $(BUILD)/layout $*
+
+# Magic's netlists of the drawn blocks with their parallel fingers merged, for the whole-circuit benches
+MERGED = $(LAYOUT_CELLS:%=$(BUILD)/merged/%.spice)
+
+extracted: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds blocks/%.spice tensiondoubler/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml $*
+	mkdir -p $(BUILD)/merged
+	$(PYTHON) -m tensiondoubler.merge_fingers $(BUILD)/extracted/$*.spice -o $@
+
+# datasheet pictures of the drawn blocks, committed
+plots: layout
+	@for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON) -m tensiondoubler.plot_layout $(BUILD)/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 $(BUILD)/range_ctrl.json $(BUILD)/range_ctrl.v &: rtl/range_ctrl.sv flow/synth.tcl
 	mkdir -p $(BUILD)

@@ -3,8 +3,8 @@
 
 * sense divider
 * rhigh, because only the ratio of the divider matters and it is five times denser than rppd.
-* asserted, MH shorts the bottom two units and the gate sees 7/15 of VIN; released, 9/17.
-XRD1 VIN d1 VSS rhigh w=0.5u l=37u $ unit of the divider, 109 kohm, 17 units keep it under 1 uA at 1.32 V
+* asserted, MH shorts the bottom two units and the gate sees 6/14 of VIN; released, 8/16.
+XRD1 VIN d1 VSS rhigh w=0.5u l=37u $ unit of the divider, 109 kohm, 16 units keep it under 0.8 uA at 1.32 V
 XRD2 d1 d2 VSS rhigh w=0.5u l=37u $ divider unit
 XRD3 d2 d3 VSS rhigh w=0.5u l=37u $ divider unit
 XRD4 d3 d4 VSS rhigh w=0.5u l=37u $ divider unit
@@ -17,15 +17,13 @@ XRD10 d9 d10 VSS rhigh w=0.5u l=37u $ divider unit
 XRD11 d10 d11 VSS rhigh w=0.5u l=37u $ divider unit
 XRD12 d11 d12 VSS rhigh w=0.5u l=37u $ divider unit
 XRD13 d12 d13 VSS rhigh w=0.5u l=37u $ divider unit
-XRD14 d13 d14 VSS rhigh w=0.5u l=37u $ divider unit
-XRD15 d14 tap VSS rhigh w=0.5u l=37u $ divider unit, seven between sense and tap
-XRD16 tap d16 VSS rhigh w=0.5u l=37u $ divider unit, shorted while asserted
-XRD17 d16 VSS VSS rhigh w=0.5u l=37u $ divider unit, shorted while asserted
+XRD14 d13 tap VSS rhigh w=0.5u l=37u $ divider unit, six between sense and tap
+XRD15 tap d15 VSS rhigh w=0.5u l=37u $ divider unit, shorted while asserted
+XRD16 d15 VSS VSS rhigh w=0.5u l=37u $ divider unit, shorted while asserted
 
 * threshold detector
 * rppd for the load, because its absolute value sets the trip current and rppd spreads 10 % where rhigh spreads 25 %.
-* the sense gate is kept small so that it follows VIN on a 1 us ramp; a 2/32 device lagged by 0.2 us.
-XRL1 VIN l1 VSS rppd w=0.5u l=240u $ load unit, 123 kohm, eight give about 0.4 uA at the trip
+XRL1 VIN l1 VSS rppd w=0.5u l=240u $ load unit, 123 kohm, eight give about 0.5 uA at the trip
 XRL2 l1 l2 VSS rppd w=0.5u l=240u $ load unit
 XRL3 l2 l3 VSS rppd w=0.5u l=240u $ load unit
 XRL4 l3 l4 VSS rppd w=0.5u l=240u $ load unit
@@ -33,14 +31,16 @@ XRL5 l4 l5 VSS rppd w=0.5u l=240u $ load unit
 XRL6 l5 l6 VSS rppd w=0.5u l=240u $ load unit
 XRL7 l6 l7 VSS rppd w=0.5u l=240u $ load unit
 XRL8 l7 detect VSS rppd w=0.5u l=240u $ load unit
-XMS detect sense VSS VSS sg13_lv_nmos w=1u l=16u $ long for a low trip current, release 0.78 to 0.94 V over the corners
+XMS detect sense VSS VSS sg13_lv_nmos w=2u l=16u $ wide for a small threshold spread, and half the current density of a 1/16 device so the trip current moves it less at ss and 125 C
 XMH tap hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drops a few mV of divider current while asserted
 
 * output chain
+* the first inverter trips near the nmos threshold instead of half of VIN. that threshold falls with temperature,
+* so at 125 C the load must carry more current at the trip, which offsets the lower threshold of XMS.
+* it also keeps trip low once VIN passes about 0.2 V, so the chain comes up asserted on a fast ramp.
 * the edge of hold is fed back onto the detector node, which snaps the chain on a slow ramp.
-* the divider feedback alone moves the sense node too slowly and leaves a 25 ns edge on RST_N.
-XI1N trip detect VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, 2 fF on the detector node
-XI1P trip detect VIN VIN sg13_lv_pmos w=1u l=0.13u $ 2x for pmos mobility
+XI1N trip detect VSS VSS sg13_lv_nmos w=2u l=0.13u $ strong pull-down, sets the low trip level
+XI1P trip detect VIN VIN sg13_lv_pmos w=0.3u l=8u $ weak pull-up, W/L about 1/400 of the pull-down
 XSP1 spmid trip VIN VIN sg13_lv_pmos w=1u l=0.13u $ upper pmos of the stack, 2x for mobility
 XSP2 hold trip spmid VIN sg13_lv_pmos w=1u l=0.13u $ lower pmos of the stack
 XSN2 hold trip snmid VSS sg13_lv_nmos w=0.5u l=0.13u $ upper nmos of the stack
@@ -50,4 +50,11 @@ XSNF snmid hold VIN VSS sg13_lv_nmos w=0.15u l=0.13u $ feedback, a third of the 
 XCK detect hold cap_cmim w=4u l=4u $ 24 fF, couples most of the hold edge onto the detector node
 XI3N RST_N hold VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ 6 fF of gate, fan-out 7 into 40 fF
 XI3P RST_N hold VIN VIN sg13_lv_pmos w=3u l=0.13u $ 2x for pmos mobility
+
+* capacitive divider
+* the gate of XMS alone made the sense node lag VIN by about 0.1 us, which released the 1 us ramp after it had ended.
+* XCS against XCD and the gate gives about the asserted ratio, and XCD dilutes the gate's share of it.
+* keep the pair last: listed ahead of the detector it made ngspice stop at ff_cold with 'timestep too small' at the fall-back edge.
+XCS VIN sense cap_cmim w=16u l=16u $ 384 fF, sized on the 1 us ramp for a release within 0.09 V of the slow one
+XCD sense VSS cap_cmim w=10u l=10u $ 150 fF of mim in parallel with the gate, whose capacitance moves with bias and corner
 .ends td_por

@@ -68,12 +68,4 @@ XR2 NW VIN cap_cmim w=58u l=58u $ 5.06 pF typical
 XR3 NW VIN cap_cmim w=58u l=58u $ 5.06 pF typical
 XR4 NW VIN cap_cmim w=58u l=58u $ 5.06 pF typical
 
-* wire loads, estimated
-* bottom plate to substrate, 3 % of the flying capacitor
-CB1 B1 VSS 150f
-CB2 B2 VSS 150f
-* top-plate strap to the pair and the switches
-CX1 x1 VSS 20f
-CX2 x2 VSS 20f
-
 .ends td_wellpump

@@ -34,4 +34,10 @@ cwire_en_main en_main VSS 40f
 cwire_en_full en_full VSS 60f
 cwire_rst_n rst_n VSS 30f
 cwire_pre pre VSS 30f
+* top-plate runs from the capacitor array to the switches, the output rail to the hold capacitor and
+* the level shifters, and the well rail from the well pump to the switches and the clamp
+cwire_v1 v1 VSS 100f
+cwire_v2 v2 VSS 100f
+cwire_vout VOUT VSS 200f
+cwire_nw nw VSS 50f
 .ends tensiondoubler

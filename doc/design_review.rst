@@ -103,16 +103,18 @@ Findings of a second reading of the plan
      - serious
      - RANGE is synchronised to CLK, not ck, so the full width takes over within about 12 CLK periods. The
        load must stay at 100 uA or less until 1 us after RANGE rises, and fall back before RANGE falls.
-     - a RANGE-change bench of both directions under load (VOUT, vgs_max_v, well_margin_v), not built yet
+     - range bench of both directions under load, rows range_vout at 1.08 V and range_vgs, range_well at
+       1.32 V, each at ss_cold and ff_cold
        (listed as pending)
    * - 13
      - The output, efficiency and model rows are bound on transistors with the extracted core, but the
        whole-circuit benches simulate the schematic blocks. Some 30 ohm of drawn wiring in each switch would
        move the output at 1.08 V from 1.95 to about 1.89 V unseen.
      - serious
-     - The hi, lo and model benches must take the extracted td_switches, td_wellpump and td_lshift of the same
-       run, fail if one is missing, and print the source with each figure. The layouts are not drawn yet.
-     - not built yet (listed as pending)
+     - The whole-circuit benches take the extracted td_switches, td_wellpump and td_lshift of the same run
+       (signoff names the source of each run). The wiring capacitance is extracted, and the switch row takes
+       the wiring resistance too (0.55 ohm on a series PMOS at ss_hot).
+     - hi, lo, ramp, range and gap benches on the extracted core; switch_ron with resistance extraction
 
 Findings on the first circuit
 -----------------------------
@@ -240,3 +242,41 @@ Findings met in design
      - Every bench runs at reltol=2e-3, within the tolerances of the reference runs at reltol=1e-4 on the hi
        and gap benches, and the idle bench's logic deck runs 3.8 us.
      - CI wall time in the README; step-control tables in the simulator note
+   * - D4
+     - The series PMOS, sized for 21 ohm at ss_cold, read 26.5 ohm at ss_hot, where the switch row must also
+       hold.
+     - serious
+     - Each switch is 480 um (48 um in segment a, 432 um in segment b). The level shifter was resized for the
+       larger gate (about 90 fF on GA and 780 fF on GB).
+     - switch_ron and lshift_delay rows of the block configurations at four corners
+   * - D5
+     - The first extraction of td_lshift read 1.85 ns at ss_hot against 1.5 ns, because its minimum input
+       stages drove 13 to 19 fF of drawn wiring into both shifter pairs.
+     - moderate
+     - Input stages doubled, pair b and the GB buffer enlarged, the first buffer stage skewed, the wiring cut
+       from 188 to 157 fF.
+     - lshift_delay at four corners, extracted
+   * - D6
+     - With fast devices at 125 C and 1.08 V, a crossing that the corners leave out, td_por released at
+       0.61 V on a slow ramp and not at all on a 1 us ramp, because its first inverter tripped near VIN/2
+       while the detector node lagged below it.
+     - serious
+     - First inverter skewed to trip near the NMOS threshold, wider sense device, a 16-unit divider and a
+       capacitive divider on the sense node. The clamp's drop at the lower release is listed as pending.
+     - por_ramp at four corners and four crossings (doc/crossings.rst)
+   * - D7
+     - The whole-circuit benches with Magic's extracted core had twice the PSP instances of the schematic,
+       one a drawn finger, and a hi run took about twice as long.
+     - moderate
+     - The benches take the extracted netlists with parallel fingers merged into multi-finger devices
+       (tensiondoubler/merge_fingers.py), with their junction areas summed. hi at tt differs from Magic's own
+       netlist by 0.6 mV in VOUT and 0.12 points in efficiency.
+     - CI wall time in the README; tests of the merge
+   * - D8
+     - The well pump's own PMOS forward-biases at the first plate edges (aux_margin_v -0.36 to -0.41 V). A
+       separate well with selectors met -0.25 V on the schematic but not on the extracted layout, where a
+       floating top plate latched near VIN in reset.
+     - moderate
+     - Not fixed. Listed as pending with the figure of the circuit as built and its attempts
+       (doc/failures/wellpump_aux_margin.rst).
+     - aux_ramp row of the ramp bench

@@ -258,6 +258,44 @@ def gap_ns(waves, period, skip):
     return min(intervals) * 1e9
 
 
+# range changes
+
+def range_edges(waves):
+    """Times at which RANGE crosses half of VIN, rising and then falling."""
+    time, level = waves["time"], wave(waves, "range") - 0.5 * wave(waves, "vin")
+    rising = crossings(time, level, 0.0, True)
+    if len(rising) == 0:
+        raise MeasureError("RANGE never rises")
+    falling = [edge for edge in crossings(time, level, 0.0, False) if edge > rising[0]]
+    if len(falling) == 0:
+        raise MeasureError("RANGE never falls after it rises")
+    return rising[0], falling[0]
+
+
+def range_figures(waves, period, count):
+    rise, fall = range_edges(waves)
+    time, vout = waves["time"], wave(waves, "vout")
+    if rise - count * period < time[0]:
+        raise MeasureError(f"RANGE rises at {rise * 1e6:.3f} us, before {count} low-range periods have run")
+    after = time >= rise
+    return {"vout_min_v": float(np.min(vout[after])), "vout_before_v": mean(time, vout, rise - count * period, rise),
+            "vgs_max_v": vgs_max_v(waves), "well_margin_v": well_margin_v(waves),
+            "rise_us": rise * 1e6, "fall_us": fall * 1e6,
+            "fast_after_us": rate_change(waves, rise, 100e-9, True) * 1e6,
+            "slow_after_us": rate_change(waves, fall, 100e-9, False) * 1e6}
+
+
+def rate_change(waves, since, spacing, faster):
+    """Time from since to the first v1 lift that follows the previous one by less (or more) than spacing."""
+    time, v1, vin = waves["time"], wave(waves, "v1"), wave(waves, "vin")
+    lifts = crossings(time, v1 - 1.5 * vin, 0.0, True)
+    lifts = lifts[lifts > since]
+    for previous, lift in zip(lifts, lifts[1:]):
+        if (lift - previous < spacing) == faster:
+            return lift - since
+    raise MeasureError(f"the pump rate does not change after {since * 1e6:.3f} us")
+
+
 # benches
 
 def figures(bench, waves, args):
@@ -277,6 +315,8 @@ def figures(bench, waves, args):
         return {"well_margin_v": well_margin_v(waves), "aux_margin_v": aux_margin_v(waves),
                 "clamp_margin_v": clamp_margin_v(waves), "vgs_max_v": vgs_max_v(waves),
                 "vout_end_v": vout_end_v(waves, period, count), "t90_us": t90_us(waves, period, count, ramp_end)}
+    if bench == "range":
+        return range_figures(waves, period, count)
     if bench == "gap":
         return {"gap_ns": gap_ns(waves, period, seconds(args.skip))}
     raise MeasureError(f"no bench '{bench}'")
@@ -284,7 +324,7 @@ def figures(bench, waves, args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tensiondoubler.measure")
-    parser.add_argument("bench", choices=["hi", "lo", "idle", "ramp", "gap"])
+    parser.add_argument("bench", choices=["hi", "lo", "idle", "ramp", "range", "gap"])
     parser.add_argument("waves", help="wrdata file; relative to $SIGNOFF_DIR where that is set")
     parser.add_argument("--period", default="50n", help="pump period")
     parser.add_argument("--periods", type=int, default=20, help="whole periods measured at the end of the run")

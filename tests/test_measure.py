@@ -348,3 +348,41 @@ def test_idle_refuses_a_logic_window_inside_the_start_up(signoff_run, capsys):
     printed = capsys.readouterr()
     assert printed.out == ""
     assert "pre is high" in printed.err
+
+
+def range_waves(fall=True):
+    """RANGE rises at 5 us and falls at 7 us; v1 lifts every 500 ns, every 50 ns from 5.3 us to 7.4 us."""
+    time = np.arange(0, 9e-6, 1e-9)
+    vin = np.full_like(time, 1.2)
+    level = (time >= 5e-6) & ((time < 7e-6) | (not fall))
+    fast = (time >= 5.3e-6) & (time < 7.4e-6)
+    period = np.where(fast, 50e-9, 500e-9)
+    phase = np.where(fast, np.mod(time - 5.3e-6, 50e-9), np.mod(time, 500e-9))
+    v1 = np.where(phase < 0.5 * period, 2.3, 1.2)
+    # a dip before the rise must not count; the least VOUT after it is 1.95 V at 6.2 us
+    vout = np.full_like(time, 2.1)
+    vout[(time > 2e-6) & (time < 2.1e-6)] = 1.5
+    vout[(time > 6.2e-6) & (time < 6.25e-6)] = 1.95
+    return {"time": time, "vin": vin, "range": np.where(level, 1.2, 0.0), "vout": vout, "v1": v1,
+            "v2": np.full_like(time, 1.2), "nw": vout + 0.05, "x1": vin, "x2": vin}
+
+
+def test_range_changes():
+    result = measure.range_figures(range_waves(), 500e-9, 4)
+    assert result["vout_min_v"] == pytest.approx(1.95, abs=1e-6)
+    assert result["vout_before_v"] == pytest.approx(2.1, abs=1e-6)
+    assert result["rise_us"] == pytest.approx(5.0, abs=0.002)
+    assert result["fall_us"] == pytest.approx(7.0, abs=0.002)
+    assert result["fast_after_us"] == pytest.approx(0.35, abs=0.002)
+    assert result["slow_after_us"] == pytest.approx(0.5, abs=0.002)
+    assert result["well_margin_v"] == pytest.approx(-0.75, abs=1e-6)
+
+
+def test_range_without_a_fall_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.range_figures(range_waves(fall=False), 500e-9, 4)
+
+
+def test_range_rising_before_the_low_range_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.range_figures(range_waves(), 500e-9, 12)

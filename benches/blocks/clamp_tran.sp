@@ -42,9 +42,10 @@ set num_threads=1
 save v(vin) v(vout) v(nw) v(rst_n) v(pre) v(xclamp.clamp_well) v(xclamp.gate_clamp) i(vsense)
 tran 1n 14u
 
-* reset release
+* reset release, searched from VIN = 0.2 V, below which no stage has gain and RST_N sits near VIN/2
 let release = v(rst_n) - 0.5 * v(vin)
-meas tran t_rel when release=0 rise=1 td=10n
+meas tran t_floor when v(vin)=0.2 rise=1
+meas tran t_rel when release=0 rise=1 td=$&t_floor
 meas tran release_v find v(vin) at=t_rel
 let t_before = t_rel - 20n
 let t_after = t_rel + 0.5u

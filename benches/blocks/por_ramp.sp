@@ -77,6 +77,24 @@ meas tran rst_low_max5 max v(rst5) from=0 to=$&t_low5
 let t_after5 = t_rel5 + 0.1u
 meas tran margin5 min half5 from=$&t_after5 to=50u
 
+* release above a 0.2 V supply
+* below about 0.15 V no stage of the chain has gain and RST_N sits near VIN/2 whatever the state,
+* so the first crossing of VIN/2 can be noise of that kind. these figures search from 0.2 V instead.
+meas tran t_floor1 when v(vin1)=0.2 rise=1
+meas tran t_floor5 when v(vin5)=0.2 rise=1
+meas tran t_release1 when half1=0 rise=1 td=$&t_floor1
+meas tran t_release5 when half5=0 rise=1 td=$&t_floor5
+meas tran release_floor_v1 find v(vin1) at=t_release1
+meas tran release_floor_v5 find v(vin5) at=t_release5
+let t_early1 = t_release1 - 10n
+let t_early5 = t_release5 - 10n
+meas tran early_high1 max half1 from=$&t_floor1 to=$&t_early1
+meas tran early_high5 max half5 from=$&t_floor5 to=$&t_early5
+let t_late1 = t_release1 + 0.1u
+let t_late5 = t_release5 + 0.1u
+meas tran margin_floor1 min half1 from=$&t_late1 to=20u
+meas tran margin_floor5 min half5 from=$&t_late5 to=50u
+
 let rise_ps = rise_ps * 1e12
 let fall_ps = fall_ps * 1e12
 let t_rel1_us = t_rel1 * 1e6
@@ -86,5 +104,6 @@ let iss_ua = -i_end1 * 1e6
 print release_v fallback_v hysteresis_mv iin_ua rst_low_max rise_ps fall_ps margin_high margin_low
 print t_rel1_us release_v1 rise1_ps rst_low_max1 margin1 vin_end1 iss_ua
 print t_rel5_us release_v5 rst_low_max5 margin5
+print release_floor_v1 early_high1 margin_floor1 release_floor_v5 early_high5 margin_floor5
 .endc
 .end

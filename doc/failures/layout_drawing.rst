@@ -1,0 +1,57 @@
+Layout drawing faults
+=====================
+
+Faults met while drawing td_switches, td_wellpump and td_lshift, each found by the kit's DRC deck, by LVS or by
+the block's row, and mended in the drawing scripts in layout/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Fault
+     - Cause
+     - Fix
+   * - td_switches
+     - tie rings rounded to 1 um, 1112 contacts off Activ and Metal1, wells untied in LVS
+     - the layer and datatype passed to gdstk.boolean by position, where they land in its precision argument
+     - layer and datatype passed by keyword
+   * - td_switches
+     - Cnt.b and CntB where the substrate tie bars met the rings
+     - the bars spanned the rings, so their contacts merged with the rings' own
+     - each bar spans only the gap between the rings, with an end margin
+   * - td_switches
+     - V2.c1, Via2 arrays past the end of the Metal2 bands
+     - the outer pair straps were widened to cover the gate via stacks
+     - each via box is clipped to the band
+   * - td_wellpump
+     - the row read 34 mV at tt and 44 mV at ff_cold
+     - long Metal3 top-plate tracks with interleaved stubs gave 17.6 fF of x1 to x2 coupling, and the minimum phase inverters drove long adjacent tracks
+     - local Metal3 bars at each pair, TopMetal1 straps to the plates, phase inverters beside the gates they drive
+   * - td_wellpump
+     - NW shorted to VSS in LVS
+     - the pair grew taller, but its source straps were still cut for the old height and reached the guard ring
+     - the strap end is taken from the pair's own top edge
+   * - td_wellpump
+     - NW shorted to VIN, MIM.e, TM1.b and M5.b
+     - one reservoir unit placed from the wrong edge of its column
+     - one variable holds that edge
+   * - td_wellpump
+     - V4.b
+     - two Via4 at 0.4 um pitch leave 0.21 um against 0.22 um
+     - 0.5 um pitch
+   * - td_lshift
+     - pSD.b notches
+     - strips of unequal finger width in one row
+     - one pSD rectangle over each PMOS row
+   * - td_lshift
+     - M1.d
+     - single-contact columns of the 0.5 um devices had too little Metal1 area
+     - column metal stretched to 0.45 um at least
+   * - td_lshift
+     - Cnt.b, contacts 0.175 um apart
+     - each contact position rounded on its own
+     - the first contact is snapped and the rest stepped by the exact pitch
+
+Moving C1 and C2 of the well pump over its pairs shortened the top-plate straps but raised the x1 to x2
+coupling from 6.3 to 11.7 fF, which costs about 2 mV in the well pump's row (27.5 mV at tt, 36.4 mV at
+ff_cold). The short straps were kept.
