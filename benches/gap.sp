@@ -23,6 +23,10 @@ bload vout 0 i=iload*min(1, max(v(vout), 0)/0.2)
 * start from the steady state of phase 2 (ck low)
 .ic v(vout)={2*vdd-0.15} v(nw)={2*vdd} v(v1)={vdd} v(v2)={2*vdd-0.15} v(xwell.x1)={vdd} v(xwell.x2)={2*vdd}
 
+* 1 fF from every node to ground, because the operating point at the .ic state failed to converge with one
+* mismatch sample of the extracted core at ss_hot (sample 8)
+.option cshunt=1e-15
+
 .tran 0.1n 150n
 .control
 save v(vin) v(vout) v(b1) v(b2) v(g1a) v(g1b) v(g2a) v(g2b)
