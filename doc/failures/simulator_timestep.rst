@@ -258,3 +258,15 @@ gap (120 samples)                   0.15 us    13 to 23 a sample
 The machine ran faster than in the third run: the ramp runs, which the tolerance change sped by about 8 %, took
 about 30 % less time. The idle bench started at 2534 s and ended the run 408 s later. The run is within its
 60-minute bound by about 10 minutes, and not within the 30 minutes that CI aims at.
+
+Extracted core in CI
+--------------------
+
+With td_switches, td_wellpump and td_lshift simulated from their extracted layouts, the CI run at 28cf018
+took 4755 s. Each hi run took 646 to 881 s, each lo run 873 to 1024 s and each ramp run about 1350 s or more.
+Magic writes one device a drawn finger, which doubled the PSP instances of a run, so the benches take the
+netlists with parallel fingers merged (hi at tt: 11 minutes against 29 with Magic's own netlist, on a loaded
+machine). One gap sample (ss_hot, sample 8) found no operating point at the bench's .ic state: gmin and source
+stepping failed, and the transient operating point stopped with a time step too small. With 1 fF from every
+node to ground (cshunt=1e-15) in the gap deck the same sample ran, and all 30 samples at ss_hot and ff_cold
+gave 1.68 and 1.34 ns. The option was added to the gap deck alone, and the whole CI has not been run with it.
