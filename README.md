@@ -152,14 +152,13 @@ a RANGE change through it and counts every output that differs from the expected
 is written by tensiondoubler/logic_netlist.py from Yosys's JSON, because Yosys's own write_spice gives no
 supply pins and orders the cell pins differently from the kit's subcircuits.
 
-The whole-circuit benches (hi, lo, idle, ramp, range) and the gap bench run every analog block as
-transistors. td_switches, td_wellpump and td_lshift are simulated from their layouts: Magic's
+In these benches and in the gap bench, td_switches, td_wellpump and td_lshift are simulated from their layouts: Magic's
 capacitance-only extraction of each drawn block, with the parallel fingers of each device merged back into
 one multi-finger device by tensiondoubler/merge_fingers.py (`make extracted`), because one PSP instance a
 finger doubled the cost of a run. The merge sums each finger's junction areas on the net where it has them,
 and at tt hi reads within 0.6 mV (VOUT) and 0.12 points (efficiency) of Magic's own netlist. The other blocks
 are simulated from their schematics with estimated wire loads, and the top level keeps estimated loads for
-the wiring between blocks. signoff prints the source of each run in its log.
+the wiring between blocks. The sign-off log names the blocks that were simulated from their SPICE netlists.
 
 The extraction gives wiring capacitance only. The switch row of td_switches is taken with resistance
 extraction as well, which adds 0.55 ohm to a series PMOS and 1.3 ohm to an NMOS of the pair at ss_hot, so the
@@ -178,7 +177,7 @@ whole-circuit deck.
 
 The logic's own supply current is missing from the whole-circuit figures, because Icarus draws none. The
 logic_cells bench measures it at 20 MHz: 8.0 uA at tt, 5.9 uA at ss_cold, 6.4 uA at ss_hot and 11.1 uA at
-ff_cold (the CI run above, schematic). In the hi bench at 1.2 V this is about 0.35 % of the input current at
+ff_cold (the CI run at 094bfb2, schematic). In the hi bench at 1.2 V this is about 0.35 % of the input current at
 1 mA, so eff_pct reads about 0.3 points high. The idle bench adds it: it runs the logic's kit cells under the same stimulus and
 reports the sum.
 
