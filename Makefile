@@ -33,7 +33,8 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/%.gds: layout/draw.py blocks/%.spice
 	$(PYTHON) layout/draw.py $(BUILD)/layout $*
 
-# Magic's netlists of the drawn blocks with their parallel fingers merged, for the whole-circuit benches
+# Magic's netlists of the drawn blocks with their parallel fingers merged, for the whole-circuit benches;
+# signoff extract writes into build/extracted whatever BUILD is
 MERGED = $(LAYOUT_CELLS:%=$(BUILD)/merged/%.spice)
 
 extracted: $(MERGED)
@@ -41,7 +42,7 @@ extracted: $(MERGED)
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds blocks/%.spice tensiondoubler/merge_fingers.py
 	$(SIGNOFF) extract layout/extract.toml $*
 	mkdir -p $(BUILD)/merged
-	$(PYTHON) -m tensiondoubler.merge_fingers $(BUILD)/extracted/$*.spice -o $@
+	$(PYTHON) -m tensiondoubler.merge_fingers build/extracted/$*.spice -o $@
 
 # datasheet pictures of the drawn blocks, committed
 plots: layout
