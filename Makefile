@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 BUILD ?= build
 CONFIG ?= signoff/tensiondoubler.toml
-BENCHES ?= hi lo idle ramp range gap logic_cells
+BENCHES ?= hi lo idle ramp range gap logic_cells transients
 BENCH ?= hi
 CORNER ?= tt
 
@@ -33,8 +33,9 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/%.gds: layout/draw.py blocks/%.spice
 	$(PYTHON) layout/draw.py $(BUILD)/layout $*
 
-# Magic's netlists of the drawn blocks with their parallel fingers merged, for the whole-circuit benches;
-# signoff extract writes into build/extracted whatever BUILD is
+# Magic's netlists of the drawn blocks with their parallel fingers merged, for the whole-circuit benches.
+# pre_layout=1 puts back the gate overlap and fringe capacitance that the extraction's pre_layout=0 drops and
+# a capacitance-only extraction does not add. signoff extract writes into build/extracted whatever BUILD is
 MERGED = $(LAYOUT_CELLS:%=$(BUILD)/merged/%.spice)
 
 extracted: $(MERGED)
@@ -42,7 +43,7 @@ extracted: $(MERGED)
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds blocks/%.spice tensiondoubler/merge_fingers.py
 	$(SIGNOFF) extract layout/extract.toml $*
 	mkdir -p $(BUILD)/merged
-	$(PYTHON) -m tensiondoubler.merge_fingers build/extracted/$*.spice -o $@
+	$(PYTHON) -m tensiondoubler.merge_fingers build/extracted/$*.spice -o $@ --pre-layout 1
 
 # datasheet pictures of the drawn blocks, committed
 plots: layout

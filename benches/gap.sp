@@ -23,14 +23,29 @@ bload vout 0 i=iload*min(1, max(v(vout), 0)/0.2)
 * start from the steady state of phase 2 (ck low)
 .ic v(vout)={2*vdd-0.15} v(nw)={2*vdd} v(v1)={vdd} v(v2)={2*vdd-0.15} v(xwell.x1)={vdd} v(xwell.x2)={2*vdd}
 
-* 1 fF from every node to ground, because the operating point at the .ic state failed to converge with one
-* mismatch sample of the extracted core at ss_hot (sample 8)
-.option cshunt=1e-15
+* enable latches of the drivers and shifters, both enables on
+* a closed latch has two DC solutions, so each one is held at its state for the operating point
+.ic v(xdrive1.em)={vdd} v(xdrive1.emb)=0 v(xdrive1.ef)={vdd} v(xdrive1.efb)=0 v(xdrive1.emfd)={vdd} v(xdrive1.emfbd)=0
+.ic v(xdrive2.em)={vdd} v(xdrive2.emb)=0 v(xdrive2.ef)={vdd} v(xdrive2.efb)=0 v(xdrive2.emfd)={vdd} v(xdrive2.emfbd)=0
+.ic v(xshift1.ef)={vdd} v(xshift1.efb)=0 v(xshift2.ef)={vdd} v(xshift2.efb)=0
 
 .tran 0.1n 150n
 .control
+set latches = ( xdrive1.em xdrive1.emb xdrive1.ef xdrive1.efb xdrive1.emfd xdrive1.emfbd )
+set latches = ( $latches xdrive2.em xdrive2.emb xdrive2.ef xdrive2.efb xdrive2.emfd xdrive2.emfbd )
+set latches = ( $latches xshift1.ef xshift1.efb xshift2.ef xshift2.efb )
 save v(vin) v(vout) v(b1) v(b2) v(g1a) v(g1b) v(g2a) v(g2b)
+foreach node $latches
+  save v($node)
+end
 run
+
+* ngspice ignores an .ic on a missing node with a warning, so each latch node is read back here,
+* where a missing one is an error that voids the run
+foreach node $latches
+  let latch = v($node)
+end
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -21,7 +21,7 @@ xtd vin vout clk range 0 tensiondoubler
 vload vout loadsense 0
 bload loadsense 0 i=iload*min(1, max(v(loadsense), 0)/0.2)
 
-.tran 0.1n 4.8u 0 0.1n
+.tran 0.1n 4.3u 0 0.1n
 .control
 * the logic bridges would otherwise set trtol to 1 for the whole circuit
 set xtrtol=7

@@ -4,7 +4,7 @@ tensiondoubler idle: RANGE low, no load
 .param vdd=1.2
 
 * supply through 0.5 ohm, input current sensed at the pin
-vsupply supply 0 pwl(0 0 1u {vdd})
+vsupply supply 0 pwl(0 0 0.2u {vdd})
 rsupply supply vinsense 0.5
 vsense vinsense vin 0
 
@@ -16,7 +16,7 @@ rrange range 0 1k
 
 xtd vin vout clk range 0 tensiondoubler
 
-.tran 0.1n 9.4u 0 0.2n
+.tran 0.1n 7u 0 0.2n
 .control
 * the logic bridges would otherwise set trtol to 1 for the whole circuit
 set xtrtol=7

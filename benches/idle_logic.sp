@@ -3,7 +3,7 @@ tensiondoubler idle, logic as kit-cell transistors: RANGE low, supply current of
 .param vdd=1.2
 
 * supply through 0.5 ohm, as in the whole circuit
-vsupply supply 0 pwl(0 0 1u {vdd})
+vsupply supply 0 pwl(0 0 0.2u {vdd})
 rsupply supply vin 0.5
 
 * the logic's own branch of VIN is sensed, so the reset's current is not counted a second time
@@ -22,7 +22,7 @@ cwire_rst_n rst_n 0 30f
 * outputs carry no load: the whole-circuit run charges their loads through its own output buffers
 xlogic clk rst_n range ck en_main en_full pre vlogic 0 range_ctrl
 
-.tran 0.1n 3.8u 0 0.1n
+.tran 0.1n 3.3u 0 0.1n
 .control
 save v(vin) i(vsense) v(rst_n) v(ck) v(pre)
 run

@@ -1,10 +1,10 @@
-tensiondoubler lo: RANGE low, 100 uA, VIN ramped in 1 us
+tensiondoubler lo: RANGE low, 100 uA, VIN ramped in 0.2 us
 .include $ROOT/blocks/range_ctrl_cosim.spice
 .include $ROOT/blocks/tensiondoubler.spice
 .param vdd=1.2 iload=100u
 
 * supply through 0.5 ohm, input current sensed at the pin
-vsupply supply 0 pwl(0 0 1u {vdd})
+vsupply supply 0 pwl(0 0 0.2u {vdd})
 rsupply supply vinsense 0.5
 vsense vinsense vin 0
 
@@ -20,7 +20,7 @@ xtd vin vout clk range 0 tensiondoubler
 vload vout loadsense 0
 bload loadsense 0 i=iload*min(1, max(v(loadsense), 0)/0.2)
 
-.tran 0.1n 9.4u 0 0.1n
+.tran 0.1n 5.5u 0 0.1n
 .control
 * the logic bridges would otherwise set trtol to 1 for the whole circuit
 set xtrtol=7

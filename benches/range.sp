@@ -1,11 +1,11 @@
 tensiondoubler range: both RANGE changes under load, from power-up with RANGE low
 .include $ROOT/blocks/range_ctrl_cosim.spice
 .include $ROOT/blocks/tensiondoubler.spice
-.param vdd=1.2 rise=5u wait=1u hold=0.8u fall_wait=100n after=1u
+.param vdd=1.2 rise=2.7u wait=1u hold=0.8u fall_wait=100n after=0.6u
 .param stop={rise+wait+hold+fall_wait+after}
 
 * supply through 0.5 ohm, input current sensed at the pin
-vsupply supply 0 pwl(0 0 1u {vdd})
+vsupply supply 0 pwl(0 0 0.2u {vdd})
 rsupply supply vinsense 0.5
 vsense vinsense vin 0
 

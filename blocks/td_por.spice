@@ -38,23 +38,26 @@ XMH tap hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drops a few mV of divider cur
 * the first inverter trips near the nmos threshold instead of half of VIN. that threshold falls with temperature,
 * so at 125 C the load must carry more current at the trip, which offsets the lower threshold of XMS.
 * it also keeps trip low once VIN passes about 0.2 V, so the chain comes up asserted on a fast ramp.
-* the edge of hold is fed back onto the detector node, which snaps the chain on a slow ramp.
+* nothing may couple a node that follows VIN while asserted (hold, VIN itself) onto the detector node: on the
+* 0.2 us ramp that charge held the node up and delayed the release past 1.0 V at 125 C.
 XI1N trip detect VSS VSS sg13_lv_nmos w=2u l=0.13u $ strong pull-down, sets the low trip level
 XI1P trip detect VIN VIN sg13_lv_pmos w=0.3u l=8u $ weak pull-up, W/L about 1/400 of the pull-down
 XSP1 spmid trip VIN VIN sg13_lv_pmos w=1u l=0.13u $ upper pmos of the stack, 2x for mobility
 XSP2 hold trip spmid VIN sg13_lv_pmos w=1u l=0.13u $ lower pmos of the stack
-XSN2 hold trip snmid VSS sg13_lv_nmos w=0.5u l=0.13u $ upper nmos of the stack
-XSN1 snmid trip VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ lower nmos of the stack
+XSN2 hold trip snmid VSS sg13_lv_nmos w=2u l=0.13u $ upper nmos of the stack, wide so that the slow rise of trip at 125 C trips it early
+XSN1 snmid trip VSS VSS sg13_lv_nmos w=2u l=0.13u $ lower nmos of the stack
 XSPF spmid hold VSS VIN sg13_lv_pmos w=0.3u l=0.13u $ feedback, a third of the stack, still switches at 0.6 V
 XSNF snmid hold VIN VSS sg13_lv_nmos w=0.15u l=0.13u $ feedback, a third of the stack, still switches at 0.6 V
-XCK detect hold cap_cmim w=4u l=4u $ 24 fF, couples most of the hold edge onto the detector node
+XCF RST_N sense cap_cmim w=3u l=3u $ 13.5 fF, the output edge onto the sense node, from a node held at 0 V while asserted
+XCG detect VSS cap_cmim w=5u l=5u $ 37.5 fF, lets the detector node lag VIN on a fast ramp, which offsets the lag of the chain behind it
 XI3N RST_N hold VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ 6 fF of gate, fan-out 7 into 40 fF
 XI3P RST_N hold VIN VIN sg13_lv_pmos w=3u l=0.13u $ 2x for pmos mobility
 
 * capacitive divider
 * the gate of XMS alone made the sense node lag VIN by about 0.1 us, which released the 1 us ramp after it had ended.
-* XCS against XCD and the gate gives about the asserted ratio, and XCD dilutes the gate's share of it.
+* on a 0.2 us ramp XCS against XCD and the gate holds sense at about 0.55 of VIN, above the asserted 6/14,
+* and that lead offsets the lag of the chain. XCD sets the lead and dilutes the gate's share of it.
 * keep the pair last: listed ahead of the detector it made ngspice stop at ff_cold with 'timestep too small' at the fall-back edge.
 XCS VIN sense cap_cmim w=16u l=16u $ 384 fF, sized on the 1 us ramp for a release within 0.09 V of the slow one
-XCD sense VSS cap_cmim w=10u l=10u $ 150 fF of mim in parallel with the gate, whose capacitance moves with bias and corner
+XCD sense VSS cap_cmim w=10.75u l=10.75u $ 173 fF of mim in parallel with the gate, whose capacitance moves with bias and corner
 .ends td_por

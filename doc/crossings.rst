@@ -90,16 +90,28 @@ Results
      - 3.40 ns
    * - td_por, por_ramp
      - release on the slow ramp, 0.7 to 1.0 V
-     - 0.914 V
-     - 0.731 V
-     - 0.900 V
+     - 0.915 V
+     - 0.719 V
+     - 0.897 V
      - 0.727 V
    * - td_por, por_ramp
      - release on the 1 us ramp, 0.7 to 1.0 V
-     - 0.916 V
-     - 0.814 V
-     - 0.984 V
-     - 0.709 V
+     - 0.934 V
+     - 0.796 V
+     - 0.988 V
+     - 0.707 V
+   * - td_por, por_short
+     - release on the 0.2 us ramp, once, 0.7 to 1.0 V
+     - 0.935 V
+     - 0.979 V
+     - 0.971 V
+     - 0.751 V
+   * - td_por, por_ramp
+     - fall-back on the slow ramp, 0.45 V min
+     - 0.731 V
+     - 0.567 V
+     - 0.694 V
+     - 0.584 V
    * - td_por, por_ramp
      - supply current, 3 uA max
      - 1.73 uA
@@ -120,9 +132,9 @@ Results
      - 0
 
 td_por first failed at ff_hot_typ: it released at 0.613 V on the slow ramp and never asserted the reset on the
-1 us ramp once VIN passed about 0.26 V. It was mended (doc/failures/por_fast_hot.rst) and the figures above
-are those of the mended block, which also meets its window at the four corners (0.769 to 0.895 V on the slow
-ramp). The mended block releases lower at the slow extremes, so td_clamp's drop at the release grew: 563 mV at
+1 us ramp once VIN passed about 0.26 V. It was mended (doc/failures/por_fast_hot.rst), and mended again for the
+0.2 us ramp as described below. The block as first mended also met its window at the four corners (0.769 to
+0.895 V on the slow ramp). The mended block releases lower at the slow extremes, so td_clamp's drop at the release grew: 563 mV at
 ff_cold_slowrc (release 0.734 V) and 262 mV at the ss_cold corner (release 0.911 V), against 150 mV. That
 target is listed as pending. The clamp's start-up duty is judged in the whole circuit by the ramp bench's
 rows. td_nonoverlap's longest phase interval is 5.30 ns at ss_cold_typ, and 5.61 ns at the ss_cold corner
@@ -132,3 +144,36 @@ the miss is listed as pending.
 The clamp and POR benches were run with the mended td_por. The first-crossing release measures of por_ramp
 and clamp_tran fired at ff_hot_typ while VIN was a few tens of mV, where RST_N sits near VIN/2 whatever its
 state, so both benches now also search from VIN = 0.2 V (clamp_tran only from there).
+
+The whole-circuit benches other than the ramp bench ramp the supply in 0.2 us, and td_por was run on that ramp
+as well (por_short.sp, which reads RST_N against VIN/2 from VIN = 0.2 V). As first run it released once within
+its window only at ss_cold_typ and at the ss_cold corner. It was mended (doc/failures/por_short_ramp.rst), and the
+td_por rows above are those of the mended block. The figures before and after, at the four corners (reltol 1e-4)
+and the four crossings (reltol 1e-3), with the 1 us and 5 us figures searched from VIN = 0.2 V:
+
+==============  =====================  ========  ========  =========  ==========  =========  =========
+Point           0.2 us before          0.2 us    1 us      5 us       slow ramp   fall-back  current
+==============  =====================  ========  ========  =========  ==========  =========  =========
+tt              0.627 V, twice more    0.834 V   0.822 to  0.825 to   0.803 to    0.641 to   1.79 uA
+                                                 0.835 V   0.831 V    0.802 V     0.638 V
+ss_cold         0.793 V                0.927 V   0.899 to  0.920 to   0.895 to    0.718 to   1.52 uA
+                                                 0.910 V   0.930 V    0.896 V     0.713 V
+ss_hot          1.060 V                0.879 V   0.861 to  0.831 to   0.804 to    0.625 to   1.65 uA
+                                                 0.867 V   0.835 V    0.802 V     0.622 V
+ff_cold         0.629 V, twice more    0.789 V   0.800 to  0.795 to   0.769 V     0.619 to   2.26 uA
+                                                 0.812 V   0.801 V                0.617 V
+ss_cold_typ     0.799 V                0.935 V   0.916 to  0.937 to   0.914 to    0.735 to   1.73 uA
+                                                 0.934 V   0.946 V    0.915 V     0.731 V
+ff_hot_typ      1.080 V                0.979 V   0.814 to  0.755 to   0.731 to    0.575 to   2.04 uA
+                                                 0.796 V   0.746 V    0.719 V     0.567 V
+ss_hot_fastrc   1.080 V                0.971 V   0.984 to  0.927 to   0.900 to    0.697 to   2.27 uA
+                                                 0.988 V   0.928 V    0.897 V     0.694 V
+ff_cold_slowrc  0.585 V                0.751 V   0.709 to  0.727 to   0.727 V     0.587 to   1.69 uA
+                                                 0.707 V   0.738 V                0.584 V
+==============  =====================  ========  ========  =========  ==========  =========  =========
+
+Every release on the 0.2 us ramp is now a single one, and the current did not change. The thinnest margins are
+ff_cold_slowrc (0.707 V) and ss_hot_fastrc (0.988 V) on the 1 us ramp, as before the change, and ff_hot_typ
+(0.979 V) on the 0.2 us ramp. The slow-ramp output edges are slower than before (6.2 to 20 ns rise, 20 to 48 ns
+fall), as described in the note. td_clamp's drop at the release and clamp_startup depend on the release level
+and were not rerun with the mended block.

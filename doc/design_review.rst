@@ -205,6 +205,137 @@ tt, and the revised plan was read again. These findings, and the fixes below, co
      - The clamp is sized for 1 mA from the reset-release voltage up.
      - clamp block bench at ss_cold; ramp bench
 
+Findings on the drawn core
+--------------------------
+
+The landed design (core drawn and extracted, every built row met in CI) was read as netlists, benches,
+measurements, layout script and sign-off logs, and a few cases that no bench covered were simulated at tt on
+the schematic blocks. The revision that answered them was read once more by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - 25
+     - The well pump's 20 pF reservoir returned to VIN, so NW followed every fall of VIN while VOUT held. A
+       step of VIN from 1.32 to 1.08 V in 20 ns (RANGE low, no load, tt) left a well margin of -0.227 V, and
+       -0.220 V at ff_cold, with no room for the corners' own offsets or a larger step.
+     - serious
+     - The reservoir stays on VIN. td_clamp gets a hold path: a comparator supplied from VOUT, which takes only a
+       gate from NW, closes a PMOS switch from VOUT into NW once NW falls about 25 mV below VOUT, so a fall of
+       VIN takes NW down only until that switch closes (doc/failures/well_rail_supply_steps.rst).
+     - transients bench, transients_well row at ss_cold and ff_cold
+   * - 26
+     - In a brown-out to 0.75 V with the output near 2.3 V, the reset-time pull-downs of td_clamp took their
+       gate drive from VIN. The clamp gate fell only to 0.91 V in 230 ns while NW lost 0.86 V: well margin
+       -0.45 V, and the clamp's well 0.42 V below its drain (tt, 1 mA).
+     - serious
+     - The reset-time pull-downs of the precharge and of the clamp sit in series with devices on a signal that
+       stays low while VOUT is more than a PMOS threshold above VIN. In a brown-out these switches stay open,
+       the clamp well stays on NW and NW stays at VOUT through the hold path.
+     - transients bench (brown-out), transients_well and transients_clamp rows
+   * - 27
+     - The gap deck set a 1 fF shunt on every node after one mismatch sample found no operating point on the
+       extracted core. The shunt loads the current-starved stages of td_nonoverlap and raised gap_ns from
+       1.672 to 1.900 ns (ss_hot, nominal sample, schematic). The operating point failed because the enable
+       latches of td_driver and td_lshift have two DC solutions at the deck's start state.
+     - serious
+     - No shunt option. The deck holds every enable latch at its state for the operating point, and reads
+       each latch node back after the run, so a node missing from a netlist voids the run
+       (doc/failures/gap_operating_point.rst).
+     - gap row at four corners, 30 samples each, every sample solved
+   * - 28
+     - A pending row said that rows are labelled 'schematic' because the project supplies its own extracted
+       netlists. signoff labels a row from the blocks it simulates without a layout (td_caps, td_driver,
+       td_nonoverlap, td_por and td_clamp), so the label is right.
+     - moderate
+     - The row is removed, and the README names the drawn and the undrawn blocks of every figure.
+     - signoff/pending; README
+   * - 29
+     - The extracted devices carry pre_layout=0, which drops the kit model's gate overlap and fringe
+       capacitance that a capacitance-only extraction does not add back (525 against 720 fF of gate on a
+       480 um switch), so the extracted efficiency read high.
+     - moderate
+     - The merged extracted netlists restore pre_layout=1, the conservative view. The tool row stays, and the
+       README gives hi at tt in the three views.
+     - hi at tt in the schematic, Magic's view and the stand-in (README)
+   * - 30
+     - Efficiency left out the logic's own supply current, about 8 uA at 20 MHz and 0.3 points.
+     - moderate
+     - hi is a command bench that runs the logic's kit cells at 1.2 V under the same CLK, reset and RANGE,
+       and counts their input power in eff_pct.
+     - efficiency and eff_typical rows; tests of tensiondoubler/hi.py
+   * - 31
+     - The sign-off run took 4755 s and 32,745 CPU s on 8 cores at one commit, and 3747 s and 25,254 CPU s
+       on a faster machine for the same work, before the transients, the model and the logic flow were in it.
+     - serious
+     - Budget counted in simulated microseconds (about 250 with every bench), with CPU seconds and wall time
+       recorded beside it. Supply ramps of 0.2 us outside the ramp bench, a fast start, windows as short as
+       the settled rule allows.
+     - cost table in doc/failures/simulator_timestep.rst; CI time in the README
+   * - 32
+     - layout/draw.py is 1331 lines with two channel routers, automatic placement of td_lshift and a
+       placement framework for the well pump. The level shifter's single-finger pairs are drawn AB, not
+       common-centroid as the README said.
+     - moderate
+     - Not fixed yet. The short script of explicit placements is listed as pending, and the README now
+       states the level shifter's pairs as drawn.
+     - signoff/pending; DRC and LVS of every drawn block
+   * - 33
+     - The well pump's own PMOS forward-bias 0.33 to 0.41 V at every power-up (aux_margin_v), after three
+       recorded attempts.
+     - moderate
+     - Not fixed. Pending with its attempts (doc/failures/wellpump_aux_margin.rst); a soft start of the well
+       pump's plate swing and a bulk switch are the two ways left.
+     - aux_ramp row of the ramp bench
+   * - 34
+     - With the reservoir moved off VIN, NW would not follow the supply ramp below the switch thresholds
+       (clamp margin -0.52 V on the ss_cold ramp with the reservoir on VSS).
+     - serious
+     - The whole reservoir stays on VIN, against the plan's share of 0.6 to 0.75. A share of 0.75 on VIN made NW
+       lag a rising VIN by a quarter of the rise: -0.266 and -0.280 V on the 20 ns step up, and a clamp margin
+       of -0.279 and -0.262 V on the 0.2 us start-up ramp (ss_cold and ff_cold). The hold path takes the falls
+       that the share was meant to halve.
+     - ramp bench (well_margin, clamp_ramp) at four corners; lo at 1.32 V with the short ramp
+   * - 35
+     - A reservoir on VOUT alone would lift NW about 0.4 V when the clamp opens, and the well pump's
+       thin-oxide pair would see 1.6 to 1.7 V at ff_cold and 1.32 V.
+     - serious
+     - No part of the reservoir is returned to VOUT.
+     - vgs_hi at 1.32 V; lo and idle
+   * - 36
+     - A rising step of 0.24 V lifts the next top plate by twice the step while NW must still be pumped up:
+       -0.217 V (RANGE low, no load) and -0.219 V (RANGE high, 1 mA) for a 20 ns step at tt, and -0.170 V
+       for 0.24 V a microsecond. A smaller share of the reservoir on VIN moves this the wrong way.
+     - serious
+     - The fastest slew stated is 0.24 V in 20 ns, both ways and in both ranges, and the transients bench steps
+       at it and at 0.24 V a microsecond. The 20 ns step up at 1 mA is the worst case of the well rail and
+       holds with little margin (README).
+     - transients bench rows
+   * - 37
+     - The reset's fall-back level is about 0.53 to 0.77 V across the corners, so a dip to 0.75 V does not
+       always reset. Where it does, the reset-time switches tie NW, the clamp well and VOUT to VIN, and gate
+       drive from such a VIN cannot close them fast enough.
+     - serious
+     - The reset-time switches close only once VOUT is within a PMOS threshold of VIN (26). td_por was mended
+       for the 0.2 us ramp, and falls back at 0.567 to 0.731 V at the corners and crossings. The transients
+       bench dips to 0.8 V with the pump running and browns out to 0.4 V, and its measurement refuses the run
+       unless RST_N fell.
+     - transients bench (brown-out below the lowest fall-back level, refused unless RST_N fell; a dip just
+       above it with the pump running)
+   * - 38
+     - Costed run by run, the logic's kit cells in all 12 hi runs and a transients bench at all eight lo
+       points would have come to about 40,000 CPU s.
+     - serious
+     - The logic's kit cells run in hi at 1.2 V only, transients is a bench of its own at ss_cold and
+       ff_cold, lo has a fast start, and the budget is restated from a cost table.
+     - cost table in doc/failures/simulator_timestep.rst; CI time and CPU seconds in the README
+
 Findings met in design
 ----------------------
 
@@ -280,3 +411,41 @@ Findings met in design
      - Not fixed. Listed as pending with the figure of the circuit as built and its attempts
        (doc/failures/wellpump_aux_margin.rst).
      - aux_ramp row of the ramp bench
+   * - D9
+     - On the 0.2 us supply ramp of the shorter decks, td_por released three times at tt and ff_cold (first at
+       0.63 V) and only at the end of the ramp with fast devices at 125 C, because its detector node lagged the
+       ramp and a capacitor from the chain's output fed charge back into it.
+     - serious
+     - The feedback capacitor moved onto the sense node from RST_N, a capacitor on the detector node, a wider
+       Schmitt pull-down. It now releases once, at 0.751 to 0.979 V, and its output edges on a slow ramp are
+       slower (doc/failures/por_short_ramp.rst).
+     - por_short at four corners and four crossings (doc/crossings.rst)
+   * - D10
+     - With the reset-time pull-downs of td_clamp in series with the VOUT check, the clamp well's tie to VIN
+       closed later on the 0.2 us ramp, and the clamp well lagged VIN by a fifth of the ramp: clamp_margin_v
+       -0.2526 V in lo at ss_cold and 1.32 V, against -0.25 V.
+     - serious
+     - The clamp well's capacitor to VIN raised from 1.9 to 4.06 pF, so the well follows the ramp more
+       closely before its tie closes: -0.151 V at the same point. The larger well capacitance shares its
+       charge with NW when the clamp opens, so lo's series-PMOS well margin there fell from -0.076 to -0.126 V.
+     - clamp_lo, transients_clamp and clamp_ramp rows
+   * - D11
+     - With the kit's overlap and fringe capacitance restored on the drawn devices and the logic's own current
+       counted, efficiency at tt and 1.2 V reads about 73 %, below the 75 % stretch row (eff_typical).
+     - moderate
+     - Not fixed. The stretch row gates nothing and is printed with its figure. The binding 65 % row is met.
+     - eff_typical (stretch)
+   * - D12
+     - On the 0.2 us supply ramp the well pump's thin-oxide pair reached 1.656 V at tt and 1.665 V at ss_hot
+       in the hi bench at 1.32 V, against 1.65 V, at the well pump's first lift with its flying capacitors
+       still empty.
+     - serious
+     - Not fixed in the circuit. hi ramps in 1 us (1.46 to 1.51 V), the part is specified for ramps of 1 us
+       or slower at 1.32 V, and the case is listed as pending until a soft start of the well pump is built.
+     - vgs_hi; signoff/pending
+   * - D13
+     - The hi command's kit-cell logic deck stopped with a time step too small at ff_cold while the logic's
+       outputs carried no load.
+     - moderate
+     - The outputs are loaded with their next-stage gates and wiring, as in the logic_cells deck.
+     - efficiency at ff_cold

@@ -17,6 +17,8 @@ LOW, HIGH = 0.2, 0.8
 SHORTEST = 4e-9
 # the start-up counter's top bit: en_main after 16 clk periods, done after 32
 TOP = 4
+# the count at which the fast start ends, 5 periods after the clamp opens
+FAST = 4
 
 
 class CheckError(Exception):
@@ -38,6 +40,7 @@ class RangeCtrl:
         self.div = 0
         self.en_full = 0
         self.sel_fast = 0
+        self.settled = 0
 
     @property
     def reset_n(self):
@@ -45,7 +48,7 @@ class RangeCtrl:
 
     @property
     def done(self):
-        return self.en_main & (1 - (self.count >> TOP & 1))
+        return (1 - self.pre) | (self.en_main & (1 - (self.count >> TOP & 1)))
 
     def set_reset(self, rst_n):
         self.rst_n = rst_n
@@ -57,12 +60,14 @@ class RangeCtrl:
         if not self.rst_n:
             return
         if self.reset_n:
-            done, range_late = self.done, self.range_sync[1]
+            done, range_late, settled, count = self.done, self.range_sync[1], self.settled, self.count
             self.range_sync = [range_i, self.range_sync[0]]
-            if self.count >> TOP & 1:
+            if count >> TOP & 1:
                 self.en_main = 1
-            if not done:
-                self.count = (self.count + 1) % (2 << TOP)
+            if not settled:
+                self.count = (count + 1) % (2 << TOP)
+            if count == FAST and not self.pre:
+                self.settled = 1
             self.pre = 1 - done
             if self.sel_fast:
                 self.phase, self.div = 0, 0
@@ -70,12 +75,12 @@ class RangeCtrl:
                 self.phase, self.div = 0, 1 - self.div
             else:
                 self.phase += 1
-            self.en_full = done & range_late & self.sel_fast
+            self.en_full = done & (range_late | (1 - settled)) & self.sel_fast
         self.reset_sync = [1, self.reset_sync[0]]
 
     def falling(self):
         if self.reset_n and not self.div:
-            self.sel_fast = (1 - self.done) | self.range_sync[1] | self.en_full
+            self.sel_fast = (1 - self.settled) | self.range_sync[1] | self.en_full
 
     def outputs(self, clk):
         return {"ck": clk if self.sel_fast else self.div, "en_main": self.en_main, "en_full": self.en_full, "pre": self.pre}
@@ -147,7 +152,8 @@ def check(waves):
 
         middle = 0.5 * (left + right)
         expected = model.outputs(clk)
-        state = {"time": middle, "done": model.done, "sel_fast": model.sel_fast, "reset_n": model.reset_n, **expected}
+        state = {"time": middle, "done": model.done, "settled": model.settled, "sel_fast": model.sel_fast,
+                 "reset_n": model.reset_n, **expected}
         trace.append(state)
         for name in OUTPUTS:
             seen = level(np.interp(middle, time, nodes[name]), np.interp(middle, time, supply))
@@ -167,10 +173,10 @@ def coverage(trace):
             steps["reset"] = True
         if state["en_main"] and state["pre"]:
             steps["en_main"] = True
-        if state["done"] and state["en_full"] and not state["pre"]:
-            steps.setdefault("full_rate", True)
-            if steps.get("divided"):
-                steps["full_again"] = True
+        if state["done"] and not state["settled"] and state["en_full"] and not state["pre"]:
+            steps["fast_start"] = True
+        if state["settled"] and state["en_full"] and steps.get("divided"):
+            steps["full_again"] = True
         if state["done"] and not state["sel_fast"] and not state["en_full"]:
             steps.setdefault("divided_levels", set()).add(state["ck"])
             if steps["divided_levels"] == {0, 1}:
@@ -179,7 +185,7 @@ def coverage(trace):
             seen_done = True
         if seen_done and not state["reset_n"]:
             steps["reset_again"] = True
-    return {name: bool(steps.get(name)) for name in ("reset", "en_main", "full_rate", "divided", "full_again", "reset_again")}
+    return {name: bool(steps.get(name)) for name in ("reset", "en_main", "fast_start", "divided", "full_again", "reset_again")}
 
 
 def full_rate_current(waves, trace, start, stop):

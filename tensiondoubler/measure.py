@@ -296,6 +296,62 @@ def rate_change(waves, since, spacing, faster):
     raise MeasureError(f"the pump rate does not change after {since * 1e6:.3f} us")
 
 
+# supply transients
+
+# the events of benches/transients.sp in order: steps in RANGE high at 1 mA, a dip and a brown-out with a new
+# start-up, then steps in RANGE low with no load
+EVENTS = ("up_edge_high", "down_edge_high", "up_slow_high", "down_slow_high", "dip", "brownout",
+          "up_edge_low", "down_slow_low", "up_slow_low", "down_edge_low")
+FULL_LOAD = EVENTS[:4]
+
+
+def event_windows(waves):
+    """{name: (start, stop)} from the deck's event staircase, which must count 1 to 10 in order."""
+    time, number = waves["time"], np.rint(wave(waves, "event"))
+    starts = {}
+    for index, name in enumerate(EVENTS, 1):
+        found = np.nonzero(number == index)[0]
+        if not len(found):
+            raise MeasureError(f"event {index} ({name}) is not in the run")
+        starts[name] = time[found[0]]
+    order = [starts[name] for name in EVENTS]
+    if any(later <= earlier for earlier, later in zip(order, order[1:])):
+        raise MeasureError("the events are not in the order of the deck")
+    stops = order[1:] + [time[-1]]
+    return {name: (start, stop) for name, start, stop in zip(EVENTS, order, stops)}
+
+
+def restart_vout_v(waves, start, stop, settle=200e-9):
+    """Least VOUT over the last settle seconds of the brown-out event before the load is dropped."""
+    time, vout, load = waves["time"], wave(waves, "vout"), wave(waves, "iload")
+    inside = (time >= start) & (time <= stop)
+    if load[inside].max() <= 0:
+        raise MeasureError("no load is drawn after the brown-out")
+    end = time[np.nonzero(inside & (load > 0.01 * load[inside].max()))[0][-1]]
+    if end - settle < start:
+        raise MeasureError("the load is dropped before the new start-up can be judged")
+    return span(time, vout, end - settle, end)[0]
+
+
+def transients_figures(waves):
+    windows = event_windows(waves)
+    time, vout = waves["time"], wave(waves, "vout")
+    start, stop = windows["brownout"]
+    inside = (time >= start) & (time <= stop)
+    if not np.any(wave(waves, "rst_n")[inside] < 0.5 * wave(waves, "vin")[inside]):
+        raise MeasureError(f"RST_N never fell below half of VIN in the brown-out ({start * 1e6:.3f} to "
+                           f"{stop * 1e6:.3f} us), so the new start-up was not tested")
+    result = {"well_margin_v": well_margin_v(waves), "clamp_margin_v": clamp_margin_v(waves),
+              "vgs_max_v": vgs_max_v(waves)}
+    least = {name: span(time, vout, *windows[name])[0] for name in EVENTS if name != "brownout"}
+    # the specification's 1.90 V holds at 1 mA in RANGE high from VIN 1.08 V up, which the four steps keep
+    result["vout_min_v"] = min(least[name] for name in FULL_LOAD)
+    for name, value in least.items():
+        result[f"vout_min_{name}_v"] = value
+    result["vout_restart_v"] = restart_vout_v(waves, start, stop)
+    return result
+
+
 # benches
 
 def figures(bench, waves, args):
@@ -317,6 +373,8 @@ def figures(bench, waves, args):
                 "vout_end_v": vout_end_v(waves, period, count), "t90_us": t90_us(waves, period, count, ramp_end)}
     if bench == "range":
         return range_figures(waves, period, count)
+    if bench == "transients":
+        return transients_figures(waves)
     if bench == "gap":
         return {"gap_ns": gap_ns(waves, period, seconds(args.skip))}
     raise MeasureError(f"no bench '{bench}'")
@@ -324,7 +382,7 @@ def figures(bench, waves, args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tensiondoubler.measure")
-    parser.add_argument("bench", choices=["hi", "lo", "idle", "ramp", "range", "gap"])
+    parser.add_argument("bench", choices=["hi", "lo", "idle", "ramp", "range", "transients", "gap"])
     parser.add_argument("waves", help="wrdata file; relative to $SIGNOFF_DIR where that is set")
     parser.add_argument("--period", default="50n", help="pump period")
     parser.add_argument("--periods", type=int, default=20, help="whole periods measured at the end of the run")

@@ -5,6 +5,10 @@ instances in a whole-circuit run. Fingers of one model, length and finger width 
 net and whose source and drain join the same two nets become one device with w the sum and ng the count. Their
 junction areas and perimeters are summed on the net where each finger has them, and passed explicitly, so the
 kit's subcircuits make no per-finger adjustment of their own. Every other line is kept as it is.
+
+With --pre-layout 1 every merged device gets the kit's pre-layout setting back. The extraction writes
+pre_layout=0, which drops the model's gate overlap and fringe capacitance, and a capacitance-only extraction
+does not add them back, so the extracted gate charge would read low.
 """
 
 import argparse
@@ -45,7 +49,7 @@ def parse_device(line):
     return words[0], words[1], words[2], words[3], words[4], words[5], parameters
 
 
-def merge(lines):
+def merge(lines, pre_layout_override=None):
     """The netlist with its parallel fingers merged; keeps the order of first appearance."""
     out, groups, order = [], {}, []
     for line in lines:
@@ -81,6 +85,8 @@ def merge(lines):
                  f"w={width * count * 1e6:.6g}u", f"l={length}", f"ng={count}",
                  f"ad={group['area'][first] * 1e12:.6g}p", f"pd={group['perimeter'][first] * 1e6:.6g}u",
                  f"as={group['area'][second] * 1e12:.6g}p", f"ps={group['perimeter'][second] * 1e6:.6g}u"]
+        if pre_layout_override is not None:
+            pre_layout = pre_layout_override
         if pre_layout:
             words.append(f"pre_layout={pre_layout}")
         text.append(" ".join(words) + "\n")
@@ -91,13 +97,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tensiondoubler.merge_fingers")
     parser.add_argument("extracted")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--pre-layout", choices=["0", "1"],
+                        help="set pre_layout on every merged device instead of keeping the extraction's")
     args = parser.parse_args(argv)
     try:
         with open(args.extracted) as handle:
             lines = handle.readlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{args.extracted}: no subcircuit")
-        text, fingers, devices = merge(lines)
+        text, fingers, devices = merge(lines, args.pre_layout)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

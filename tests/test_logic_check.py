@@ -6,7 +6,7 @@ from tensiondoubler import logic_check
 from tensiondoubler.measure import MeasureError, read_waves
 
 CASES = Path(__file__).parent / "cases"
-WINDOW = ["--current-window", "1.9u", "2.3u"]
+WINDOW = ["--current-window", "2.7u", "2.95u"]
 
 
 def failures(name):
@@ -27,7 +27,8 @@ def test_right_sequence_reaches_every_step():
     assert all(logic_check.coverage(trace).values())
 
 
-@pytest.mark.parametrize("case", ["logic_main_early.txt", "logic_pre_stuck.txt", "logic_ck_undivided.txt"])
+@pytest.mark.parametrize("case", ["logic_main_early.txt", "logic_pre_stuck.txt", "logic_no_fast_start.txt",
+                                  "logic_ck_undivided.txt"])
 def test_one_wrong_output_fails(case, capsys):
     assert failures(case) > 0
     assert logic_check.main([str(CASES / case), *WINDOW]) == 0
@@ -43,5 +44,5 @@ def test_unreadable_waveforms_fail_loudly(case, capsys):
 
 
 def test_current_window_outside_full_rate_is_refused(capsys):
-    assert logic_check.main([str(CASES / "logic_right.txt"), "--current-window", "2.7u", "3.1u"]) == 1
+    assert logic_check.main([str(CASES / "logic_right.txt"), "--current-window", "2.2u", "2.5u"]) == 1
     assert "failures" not in capsys.readouterr().out

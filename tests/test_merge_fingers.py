@@ -65,3 +65,22 @@ def test_garbled_number_fails():
 def test_missing_file_fails(tmp_path, capsys):
     assert merge_fingers.main([str(tmp_path / "none.spice"), "-o", str(tmp_path / "out.spice")]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_pre_layout_restored_on_every_device():
+    with open(CASES) as handle:
+        text, _, _ = merge_fingers.merge(handle.readlines(), "1")
+    devices = device_lines(text)
+    assert {parameters(words)["pre_layout"] for words in devices.values()} == {"1"}
+    assert parameters(devices["X0"])["ng"] == "3"
+
+
+def test_pre_layout_kept_by_default():
+    with open(CASES) as handle:
+        text, _, _ = merged(handle.readlines())
+    assert {parameters(words)["pre_layout"] for words in device_lines(text).values()} == {"0"}
+
+
+def test_pre_layout_other_value_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        merge_fingers.main([CASES, "-o", str(tmp_path / "out.spice"), "--pre-layout", "2"])

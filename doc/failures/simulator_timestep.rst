@@ -267,6 +267,112 @@ took 4755 s. Each hi run took 646 to 881 s, each lo run 873 to 1024 s and each r
 Magic writes one device a drawn finger, which doubled the PSP instances of a run, so the benches take the
 netlists with parallel fingers merged (hi at tt: 11 minutes against 29 with Magic's own netlist, on a loaded
 machine). One gap sample (ss_hot, sample 8) found no operating point at the bench's .ic state: gmin and source
-stepping failed, and the transient operating point stopped with a time step too small. With 1 fF from every
-node to ground (cshunt=1e-15) in the gap deck the same sample ran, and all 30 samples at ss_hot and ff_cold
-gave 1.68 and 1.34 ns. The option was added to the gap deck alone, and the whole CI has not been run with it.
+stepping failed, and the transient operating point stopped with a time step too small. The enable latches of
+td_driver and td_lshift are closed at that state and were left to the solver. A shunt of 1 fF on every node
+let the sample run but loaded the starved stages of td_nonoverlap and moved the gap, so the gap deck has no
+shunt option and holds each latch at its state instead. All 120 samples then find their operating point
+and run to the end (Gap bench operating point).
+
+Cost table
+----------
+
+The sign-off run is held to about 240 simulated microseconds of transistor-level simulation, counted from the
+decks, with CPU seconds recorded beside them because the machines differ by about 30 %. Three changes brought
+the whole-circuit decks down to it. Every whole-circuit deck but the ramp bench ramps the supply in 0.2 us
+in place of 1 us, so the reset releases about 0.7 us sooner. range_ctrl runs the full width at the clk rate
+for 5 periods after the clamp opens, whatever RANGE says, so the low range starts near its own level rather
+than rising from VIN at 2 MHz. Every window is no longer than the settled rule needs: hi measures its last
+10 periods in place of 20, and range reads its low-range level over the one period before RANGE rises.
+
+===================================  ====  ===============  ==============  ==============================================
+bench                                runs  simulated, each  simulated, all  CPU s a run, measured
+===================================  ====  ===============  ==============  ==============================================
+hi                                   12    4.3 us           51.6 us         347 (ss_cold, 1.08 V), 412 (ff_cold, 1.32 V) at 3.5 us
+lo                                   8     5.5 us           44 us           375 (ss_cold, 1.08 V), 331 (ff_cold, 1.32 V)
+ramp                                 4     10 us            40 us           about 1350 in CI at 28cf018, not run here
+range                                4     5.2 us           20.8 us         417 (ss_cold, 1.08 V), 415 (ff_cold, 1.32 V)
+transients                           2     14.8 us          29.6 us         about 1100 to 1300 (ss_cold, ff_cold), wall time
+idle, whole circuit and logic cells  1     7 + 3.3 us       10.3 us         289 + 333 (tt)
+logic_cells                          4     3.1 us           12.4 us         316 (tt), 305 (ss_cold)
+gap                                  120   0.15 us          18 us           13 to 23 a sample in CI at 094bfb2
+hi at 1.2 V, logic cells             4     2.3 us           9.2 us          518 wall (tt, 2.4 us deck, shared core)
+total                                                       235.9 us
+===================================  ====  ===============  ==============  ==============================================
+
+The measured runs had one core each of an 8-core machine that carried other runs, on 2026-12-24, with
+td_switches, td_wellpump and td_lshift from their merged extracted netlists and the other blocks from their
+schematics. CPU seconds are user time, except the hi and lo references at ss_cold and the idle decks, which
+are timed from the deck being written to the waveform being written, as in the CI tables above. Before the cuts the same count came to about 252 us without the transients and the hi bench's
+logic runs.
+
+Each cut was compared with a reference run of the deck before the cuts, with every block in the same state,
+on the same machine. The tolerances are those of the step-control choices above: 2 mV on vout_v and
+ripple_mv, 0.2 % on eff_pct and 10 mV on margins and stress.
+
+=====================  ============================  ========================  ========================
+bench and point        figures                       reference (CPU s)         cut (CPU s)
+=====================  ============================  ========================  ========================
+hi, ss_cold, 1.08 V    vout_v, ripple_mv, eff_pct    1.9621, 34.150, 76.669    1.9621, 34.157, 76.666
+..                     vgs_max_v, well_margin_v      1.2516, -0.0167 (404)     1.3029, -0.0167 (347)
+hi, ff_cold, 1.32 V    vout_v, ripple_mv, eff_pct    2.4719, 32.499, 74.661    2.4719, 32.501, 74.661
+..                     vgs_max_v, well_margin_v      1.4731, -0.0872 (521)     1.6414, -0.0872 (412)
+lo, ss_cold, 1.08 V    vout_v, ripple_mv             2.0142, 20.02             2.0147, 19.51
+..                     well_margin_v, clamp_margin   -0.0549, -0.2021 (534)    -0.0330, -0.2186 (375)
+range, ss_cold, 1.08   vout_min_v                    1.9265                    1.9416
+..                     vgs_max_v, well_margin_v      1.2522, -0.0549 (557)     1.3034, -0.0330 (417)
+idle, tt               iin_ua, circuit and logic     31.83 + 8.78 (368 + 391)  31.64 + 9.18 (289 + 333)
+..                     well_margin_v                 -0.0844                   -0.0610
+=====================  ============================  ========================  ========================
+
+Every output, ripple and efficiency figure is within its tolerance. The figures taken over the whole run
+moved because the supply ramp is shorter, not because the run is: the well pump's thin-oxide pair and the
+clamp well are stressed harder at the start, and the series-PMOS well margin improves
+(doc/failures/short_supply_ramp.rst). The reference's vout_min_v in the range bench is VOUT still rising from start-up
+when RANGE rose at 5 us (the low range had reached only 1.93 V). The sag after the load step, which the row
+is meant to hold, is 1.9416 V in both runs (at 6.77 and 4.47 us).
+
+The fast start leaves VOUT 7 mV below its low-range level at ss_cold and 1.08 V, and 20 mV above it at
+ff_cold and 1.32 V, where the lo bench settles slowest. A 4.5 us lo run there was refused (the halves of its
+window differed by 2.07 mV), so lo runs 5.5 us: there its halves differ by 0.65 mV (vout_v 2.5028 V,
+ripple_mv 24.38, well_margin_v -0.0967 V, clamp_margin_v -0.1818 V). At ss_cold and 1.08 V a window ending at
+4.5 us in the 5.5 us run reads within 0.3 mV of the reference.
+
+In the idle bench the input current at no load falls for several microseconds after VOUT has settled within
+the 2 mV rule: the reference's whole-circuit deck read 32.43 uA at 9 us and 31.83 uA at 9.4 us. With the fast
+start the same current is reached about 2.5 us sooner, and the whole-circuit deck runs 7 us, where it reads
+31.64 uA. The logic deck ends 1.15 us after its clock is divided, against 1.4 us before. It reads 0.40 uA more
+than the reference, about the share of the one flip-flop that the fast start adds (18 against 17, each
+clocked at 20 MHz).
+
+The hi bench keeps a 1 us supply ramp
+-------------------------------------
+
+The first clean-clone run with the cuts (.ci/run, 8 cores, 2026-12-25, commit e004911) took 3226 s of wall
+time and 20,984 CPU s of user time, and ended in SIGNOFF FAIL on two rows of the hi bench. On the 0.2 us ramp
+the well pump's thin-oxide pair is stressed at the first lift: vgs_hi read 1.656 V at tt and 1.665 V at ss_hot
+(1.32 V), against 1.65 V, and 1.47 V at ff_cold on the 1 us ramp before the cut. The cut also moved vgs_max_v by
+far more than the 10 mV allowed to a cut, so hi went back to a 1 us ramp and a 4.3 us run, which keeps its
+10-period window at the same distance from the clamp opening. The logic's kit-cell deck of the hi command
+stopped with a time step too small at ff_cold (0.28 us on the 0.2 us ramp, 1.93 us on the 1 us ramp) while its
+outputs carried no load. Loaded as in the logic_cells deck, it ran to the end at ff_cold outside signoff, but
+in the next clean-clone run (commit 4c667d0) it stopped the same way at tt, at 1.93 us. It now follows the
+logic_cells deck whole (ideal supply, reset from a source through 1 kohm, loaded outputs, no step limit), which
+ran to the end at the four corners in both runs; the stop itself was not traced. The other decks keep the 0.2 us
+ramp, whose stress read 1.630 V in the range bench at 1.32 V.
+
+Time from each deck being written to its waveform being written in that run:
+
+==================================  =========  ============
+bench                               runs       s a run
+==================================  =========  ============
+hi, 0.2 us ramp, 3.5 us             12         387 to 537
+lo                                  8          400 to 481
+ramp                                4          912 to 1010
+range                               4          534 to 573
+transients                          2          1416 to 1443
+idle, both decks                    1          403
+logic_cells                         4          338 to 363
+gap                                 120        9 to 18 a sample
+==================================  =========  ============
+
+The two transients runs started about 29 minutes into the run, after the locked rows' runs, and ended it.

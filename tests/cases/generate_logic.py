@@ -12,7 +12,7 @@ VDD = 1.2
 EDGE = 0.2e-9
 PERIOD = 50e-9
 FIRST_RISE = 24.5e-9
-STOP = 4.1e-6
+STOP = 3.1e-6
 
 
 def rise(k):
@@ -51,25 +51,27 @@ def divided(first, last):
 
 
 def right():
-    """rst_n up at 100.5 ns and down again at 3900.5 ns; RANGE low from 2300.5 to 3300.5 ns.
+    """rst_n up at 100.5 ns and down again at 3000.5 ns; RANGE low from 1000.5 to 2500.5 ns.
 
     ck follows clk from the falling edge after the second clk edge of the released reset, so its first rising edge
     is clk edge 4. en_main rises 16 periods later (edge 20), pre falls and en_full rises 16 after that (edge 36).
-    RANGE low reaches en_full through two synchroniser stages (edge 48), ck stops on the next falling edge and
-    is divided by ten from edge 53. RANGE high again moves ck back on the first falling edge with the divided
-    clock low (after edge 68), and en_full follows at edge 69. The reset stops ck and restores every output.
+    The fast start keeps en_full high and ck at the clk rate whatever RANGE says, and ends when the counter
+    reaches 4 again (edge 40), so en_full falls at edge 41, ck stops on the next falling edge and is divided by
+    ten from edge 46. RANGE high again, through two synchroniser stages (edge 51), moves ck back on the first
+    falling edge with the divided clock low (after edge 51), and en_full follows at edge 52. The reset stops ck
+    and restores every output.
     """
-    release, again = 100.5e-9, 3900.5e-9
-    ck = gated(4, 49) + divided(53, 69) + [step for step in clock() if fall(68) <= step[0] < again]
+    release, again = 100.5e-9, 3000.5e-9
+    ck = gated(4, 42) + divided(46, 52) + [step for step in clock() if fall(51) <= step[0] < again]
     if ck[-1][1]:
         ck.append((again, 0))
     return {
         "clk": clock(),
         "rst_n": levels(0, [(release, 1), (again, 0)]),
-        "range_i": levels(1, [(2300.5e-9, 0), (3300.5e-9, 1)]),
+        "range_i": levels(1, [(1000.5e-9, 0), (2500.5e-9, 1)]),
         "ck": levels(0, ck),
         "en_main": levels(0, [(rise(20), 1), (again, 0)]),
-        "en_full": levels(0, [(rise(36), 1), (rise(48), 0), (rise(69), 1), (again, 0)]),
+        "en_full": levels(0, [(rise(36), 1), (rise(41), 0), (rise(52), 1), (again, 0)]),
         "pre": levels(1, [(rise(36), 0), (again, 1)]),
     }
 
@@ -77,11 +79,13 @@ def right():
 def wrong(kind):
     waves = right()
     if kind == "main_early":
-        waves["en_main"] = levels(0, [(rise(19), 1), (3900.5e-9, 0)])
+        waves["en_main"] = levels(0, [(rise(19), 1), (3000.5e-9, 0)])
     elif kind == "pre_stuck":
         waves["pre"] = levels(1, [])
+    elif kind == "no_fast_start":
+        waves["en_full"] = levels(0, [(rise(52), 1), (3000.5e-9, 0)])
     elif kind == "ck_undivided":
-        waves["ck"] = levels(0, [step for step in clock() if fall(3) <= step[0] < 3900.5e-9])
+        waves["ck"] = levels(0, [step for step in clock() if fall(3) <= step[0] < 3000.5e-9])
     return waves
 
 
@@ -117,7 +121,7 @@ def write(name, waves, current=8e-6):
 
 def main():
     write("logic_right.txt", right())
-    for kind in ("main_early", "pre_stuck", "ck_undivided"):
+    for kind in ("main_early", "pre_stuck", "no_fast_start", "ck_undivided"):
         write(f"logic_{kind}.txt", wrong(kind))
     text = (HERE / "logic_right.txt").read_text().split("\n")
     text[200] = text[200].replace("e-", "x-", 1)

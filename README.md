@@ -31,58 +31,73 @@ td_por ──rst_n──►          ──q1,q2──────────�
 
 ## Results
 
-Every figure below comes from one `signoff run` in .ci/run on a clean clone with an empty HOME (8 cores,
-2026-12-24, commit 28cf018), unless it says otherwise. td_switches, td_wellpump and td_lshift were simulated
-from their extracted layouts (the run folders' cells.spice hold the merged extracted netlists), the other
-blocks from their schematics, and the logic in Icarus behind kit buffers. signoff labels these rows "schematic"
-because the project supplies the extracted netlists itself (signoff/pending). The supply of each figure is
-given where a row holds several.
+Every figure below comes from `signoff run` in .ci/run on a clean clone with an empty HOME (8 cores,
+2026-12-25), unless it says otherwise. td_switches, td_wellpump and td_lshift were simulated from their
+extracted layouts with the stand-in of Simulation views (pre_layout=1), td_caps, td_driver, td_nonoverlap,
+td_por and td_clamp from their schematics, which have no layout yet (so signoff labels the rows "schematic"),
+and the logic in Icarus behind kit buffers. The supply of each figure is given where a row holds several.
 
-That run ended in SIGNOFF FAIL, not OPEN: one of the 120 gap samples (ss_hot, sample 8) found no operating
-point at the bench's initial state on the extracted core, and every other binding row that is built was met.
-The gap deck now adds 1 fF from every node to ground (cshunt), with which all 30 samples at ss_hot and at
-ff_cold ran (`signoff sim ... gap --samples 30`, commit after 28cf018): 1.68 ns at ss_hot and 1.34 ns at
-ff_cold. The whole CI has not been run again with that change.
+Neither clean-clone run of this work ended in SIGNOFF OPEN, and no whole CI has been run on the final
+decks. The run at e004911 ended in SIGNOFF FAIL on two rows of the hi bench, which then ramped its supply in
+0.2 us: vgs_hi read 1.656 V at tt and 1.665 V at ss_hot (1.32 V), and the logic's kit-cell deck stopped with a
+time step too small at ff_cold, so efficiency had no figure there. Every row outside the hi bench below comes
+from that run. hi then went back to a 1 us ramp, and the run at 4c667d0 gave the hi rows below, but its
+logic deck stopped in the same way at tt, so that run fails too. The logic deck of the hi command now follows
+the logic_cells deck (ideal supply, reset from a source through 1 kohm, loaded outputs), which ran to the end
+at the four corners in the logic_cells bench. Run alone outside signoff with the corner
+headers of that run (tensiondoubler.decks, commit after 4c667d0), the new deck ran to the end at the four
+corners and read 8.41, 6.81, 8.10 and 9.19 uA at tt, ss_cold, ss_hot and ff_cold, within 0.01 uA of the old
+deck where that one ran. The tt efficiency below takes the circuit's power from the run at 4c667d0 (73.10 %
+alone) and adds the 8.41 uA of the new deck.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| vout_hi, boost_hi_tt (1 mA, 1.08 V) | 1.90 V min | 1.995 V | 1.962 V | 1.962 V | 1.992 V |
-| vout_lo, boost_lo_tt (100 uA, 1.08 V) | 1.90 V min | 2.029 V | 2.014 V | 2.010 V | 2.020 V |
-| efficiency (1 mA, 1.2 V) | 65 % min | 76.5 % | 76.5 % | 75.9 % | 76.0 % |
-| ripple_hi at 1.08 V | 50 mV max | 26.5 mV | 34.2 mV | 29.2 mV | 30.7 mV |
-| ripple_hi at 1.32 V | 50 mV max | 27.6 mV | 33.4 mV | 29.6 mV | 32.5 mV |
-| ripple_lo at 1.08 V | 50 mV max | 17.5 mV | 20.0 mV | 17.6 mV | 22.9 mV |
-| ripple_lo at 1.32 V | 50 mV max | 19.0 mV | 21.6 mV | 19.0 mV | 24.5 mV |
-| well_margin (ramp, 1.2 V) | -0.25 V min | -0.051 V | -0.041 V | -0.042 V | -0.073 V |
-| startup (ramp, 1.2 V) | 1.90 V min | 2.240 V | 2.217 V | 2.212 V | 2.233 V |
-| t90 (stretch) | 5 us max | 0.34 us | 0.77 us | 0.42 us | 0.19 us |
-| gap, mean less 3 sigma of 30 samples (see below) | 0.5 ns min | | | 1.68 ns | 1.34 ns |
-| iq_idle (no load, RANGE low) | 100 uA max | 40.6 uA | | | |
-| eff_typical (stretch) | 75 % min | 76.5 % | | | |
-| vgs_ramp (own row) | 1.65 V max | 1.30 V | 1.29 V | 1.29 V | 1.32 V |
-| vgs_hi at 1.32 V (own row) | 1.65 V max | 1.52 V | 1.56 V | 1.52 V | 1.47 V |
-| clamp_ramp (own row) | -0.25 V min | -0.143 V | -0.190 V | -0.134 V | -0.151 V |
-| clamp_lo, worst of 1.08 and 1.32 V (own row) | -0.25 V min | -0.159 V | -0.204 V | -0.159 V | -0.165 V |
-| well_margin_lo, worst of 1.08 and 1.32 V (own row) | -0.25 V min | -0.080 V | -0.088 V | -0.069 V | -0.086 V |
-| range_vout, RANGE changes at 1.08 V (own row) | 1.90 V min | | 1.927 V | | 1.964 V |
-| range_vgs, RANGE changes at 1.32 V (own row) | 1.65 V max | | 1.56 V | | 1.47 V |
-| range_well, RANGE changes at 1.32 V (own row) | -0.25 V min | | -0.088 V | | -0.086 V |
+| vout_hi, boost_hi_tt (1 mA, 1.08 V) | 1.90 V min | 1.987 V | 1.954 V | 1.953 V | 1.984 V |
+| efficiency (1 mA, 1.2 V, logic's current counted) | 65 % min | 72.9 % | 73.0 % | 72.4 % | 72.2 % |
+| eff_typical (stretch) | 75 % min | 72.9 % | | | |
+| ripple_hi at 1.08 V | 50 mV max | 27.6 mV | 35.2 mV | 30.3 mV | 31.9 mV |
+| ripple_hi at 1.32 V | 50 mV max | 29.0 mV | 34.9 mV | 31.0 mV | 34.1 mV |
+| vgs_hi at 1.32 V (own row) | 1.65 V max | 1.51 V | 1.55 V | 1.51 V | 1.46 V |
+| vout_lo, boost_lo_tt (100 uA, 1.08 V) | 1.90 V min | 2.027 V | 2.012 V | 2.008 V | 2.019 V |
+| ripple_lo at 1.08 V | 50 mV max | 17.0 mV | 19.9 mV | 17.2 mV | 22.7 mV |
+| ripple_lo at 1.32 V | 50 mV max | 19.3 mV | 21.8 mV | 19.2 mV | 25.2 mV |
+| well_margin (ramp, 1.2 V) | -0.25 V min | -0.088 V | -0.071 V | -0.076 V | -0.107 V |
+| startup (ramp, 1.2 V) | 1.90 V min | 2.232 V | 2.208 V | 2.203 V | 2.224 V |
+| t90 (stretch) | 5 us max | 0.34 us | 0.82 us | 0.42 us | 0.24 us |
+| gap, mean less 3 sigma of 30 samples | 0.5 ns min | 1.17 ns | 1.60 ns | 1.13 ns | 1.02 ns |
+| iq_idle (no load, RANGE low) | 100 uA max | 49.2 uA | | | |
+| vgs_ramp (own row) | 1.65 V max | 1.29 V | 1.29 V | 1.29 V | 1.31 V |
+| clamp_ramp (own row) | -0.25 V min | -0.087 V | -0.116 V | -0.085 V | -0.092 V |
+| clamp_lo, worst of 1.08 and 1.32 V (own row) | -0.25 V min | -0.120 V | -0.151 V | -0.128 V | -0.125 V |
+| well_margin_lo, worst of 1.08 and 1.32 V (own row) | -0.25 V min | -0.130 V | -0.126 V | -0.127 V | -0.145 V |
+| range_vout, RANGE changes at 1.08 V (own row) | 1.90 V min | | 1.933 V | | 1.963 V |
+| range_vgs, RANGE changes at 1.32 V (own row) | 1.65 V max | | 1.630 V | | 1.630 V |
+| range_well, RANGE changes at 1.32 V (own row) | -0.25 V min | | -0.126 V | | -0.145 V |
+| transients_well, 1.08 V base (own row) | -0.25 V min | | -0.230 V | | -0.245 V |
+| transients_clamp, 1.08 V base (own row) | -0.25 V min | | -0.202 V | | -0.216 V |
+| transients_vgs, 1.08 V base (own row) | 1.65 V max | | 1.441 V | | 1.442 V |
+| transients_vout, 1 mA steps from 1.08 V (own row) | 1.90 V min | | 1.937 V | | 1.966 V |
 | logic_cells failures (own row) | 0 max | 0 | 0 | 0 | 0 |
-| aux_ramp, pending (own row) | -0.25 V min | -0.349 V | -0.413 V | -0.327 V | -0.345 V |
+| aux_ramp, pending (own row) | -0.25 V min | -0.344 V | -0.410 V | -0.322 V | -0.348 V |
 
-iq_idle is the sum of 31.8 uA drawn by the whole circuit and 8.8 uA drawn by the logic's kit cells under the
-same stimulus. aux_ramp stands on the pending list (doc/failures/wellpump_aux_margin.rst). At tt the hi bench
-reads 1.992 V at 1 mA and 1.08 V and 75.6 % efficiency at 1.2 V on the schematic (signoff sim with
---schematic at the same state of the work tree), against 1.995 V and 76.5 % on the extracted core above, and
-the extracted figure is optimistic in gate charge (Simulation views). The start-up at ss_cold is plotted below
-(ramp bench, from the schematic before the core was drawn, drawn by tensiondoubler/plot_ramp.py).
+The gap figures are lower than with Magic's own device setting, because the level shifters carry the model's
+overlap capacitance again: at tt the mean of the 30 samples is 1.53 ns with a sigma of 0.12 ns. iq_idle is the
+sum of 40.0 uA drawn by the whole circuit and 9.2 uA drawn by the logic's kit cells under the same stimulus.
+About 8 uA of the rise from 40.6 uA at the last landing comes from the VOUT check and the hold path of td_clamp
+(Supply transients), whose bias currents flow from VOUT and NW. aux_ramp stands on the pending list
+(doc/failures/wellpump_aux_margin.rst). The start-up at ss_cold is plotted below (ramp bench, from the
+schematic before the core was drawn, drawn by tensiondoubler/plot_ramp.py).
 
 ![Start-up ramp at ss_cold](doc/plots/ramp_ss_cold.png)
 
-The run took 4755 s of wall time (1:19:15) and 32,745 s of user time, over the 60 minutes that the sign-off run
-must stay within on 8 cores, and is on the pending list. Against the run before the core was drawn, each hi
-run took 646 to 881 s, each lo run 873 to 1024 s and each ramp run about 1350 s or more, 15 to 30 % longer,
-and the four range runs were added at the end of the queue, where they formed the last 20 minutes.
+The run at e004911 took 3226 s of wall time (53:46) and 20,984 s of user time on 8 cores, within the 55
+minutes that the sign-off run must stay within. Its decks came to 225.9 simulated microseconds of whole-circuit
+and logic simulation, and 7.2 us more in the drawn blocks' rows. With hi at 4.3 us on a 1 us ramp and its logic
+deck at 2.3 us, the decks now come to 235.9 us, plus the same 7.2 us (the cost table of the simulator note,
+doc/failures/simulator_timestep.rst). The run at 4c667d0 was ended about 35 minutes in, after its hi runs had
+ended and its logic deck at tt was known to have stopped, so the wall time of the final decks has not been
+measured in a whole run. The two
+transients runs start after the locked rows' runs, about 29 minutes in, and end the run.
 
 The limits are the specification's. Rows not met yet, and the parts not built yet, are listed in
 signoff/pending with their reasons, and `signoff run` prints them.
@@ -91,7 +106,7 @@ signoff/pending with their reasons, and `signoff run` prints them.
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds both views of the logic and the drawn blocks, runs the typical benches (hi, lo, idle, ramp, range, gap, logic_cells), then prints their figures |
+| `make` | builds both views of the logic and the drawn blocks, runs the typical benches (hi, lo, idle, ramp, range, gap, logic_cells, transients), then prints their figures |
 | `make check` | builds from source, runs the tests, then `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=hi CORNER=ss_cold` | one bench of the sign-off configuration at one corner |
 | `make block BENCH=clamp_tran CORNER=ss_cold` | one block bench of benches/blocks at one corner |
@@ -124,8 +139,8 @@ extracted netlist.
 | td_wellpump | 28,991 um2 | wellpump_nw: 2 VIN less NW after 16 periods at 20 MHz, unloaded | 50 mV max | 27.5 mV | 28.7 mV | 27.5 mV | 36.4 mV |
 | td_lshift | 2,680 um2 | lshift_delay: IN to GA and GB into 90 and 780 fF, VH at 2 VIN less 0.2 V | 1.5 ns max | 0.89 ns | 1.29 ns | 1.45 ns | 0.60 ns |
 
-These figures come from the same CI run as the results above, each on the block's extracted layout, and every
-block passed DRC and LVS there. The extraction adds 541 fF of wiring capacitance to td_switches, 481 fF to
+These figures come from the CI run at e004911, each on the block's extracted layout, and every block passed
+DRC and LVS there. The extraction adds 541 fF of wiring capacitance to td_switches, 481 fF to
 td_wellpump and 157 fF to td_lshift. The td_switches configuration also plants two faults in a copy of the
 project, and both were caught: the pair's gate buses drawn with V1 and V2 exchanged fail LVS, and the pair
 given half its width in the schematic (which the layout follows) fails switch_ron.
@@ -133,7 +148,9 @@ given half its width in the schematic (which the layout follows) fails switch_ro
 The cross-coupled NMOS pair of td_switches is drawn common-centroid in two rows, and the two series switches
 are mirror images about the block's centre line, each with its segment a fingers spread evenly among its
 segment b fingers. The well pump's pairs are interdigitated (NMOS) and common-centroid (PMOS), with its
-flying capacitors over them, and the level shifter's pairs are common-centroid. Every thick-oxide well has
+flying capacitors over them. The level shifter's pairs share a diffusion strip, fingers in ABBA order where a
+device has several and side by side (AB) where each has one, so its single-finger pairs are not
+common-centroid. Every thick-oxide well has
 its own tie ring inside a substrate guard ring, and each thin-oxide PMOS sits in a separate well on VIN.
 
 ![td_switches](doc/plots/layout_td_switches.png)
@@ -144,42 +161,61 @@ The pictures are drawn by tensiondoubler/plot_layout.py from the GDS (`make plot
 
 ## Simulation views
 
-The whole-circuit benches (hi, lo, idle, ramp, range) run every analog block as transistors. The logic runs as its
-synthesised gate-level netlist in Icarus inside the same ngspice run (d_cosim), behind a kit buffer at
-transistor level on every input and output (blocks/range_ctrl_cosim.spice). The same netlist as kit-cell
-transistors is checked at every corner by the logic_cells bench, which runs reset, the start-up sequence and
-a RANGE change through it and counts every output that differs from the expected one. The kit-cell netlist
-is written by tensiondoubler/logic_netlist.py from Yosys's JSON, because Yosys's own write_spice gives no
-supply pins and orders the cell pins differently from the kit's subcircuits.
+The whole-circuit benches (hi, lo, idle, ramp, range, transients) run every analog block as transistors. The
+logic runs as its synthesised gate-level netlist in Icarus inside the same ngspice run (d_cosim), behind a kit
+buffer at transistor level on every input and output (blocks/range_ctrl_cosim.spice). The same netlist as
+kit-cell transistors is checked at every corner by the logic_cells bench, which runs reset, the start-up
+sequence and a RANGE change through it and counts every output that differs from the expected one. The
+kit-cell netlist is written by tensiondoubler/logic_netlist.py from Yosys's JSON, because Yosys's own
+write_spice gives no supply pins and orders the cell pins differently from the kit's subcircuits.
 
-In these benches and in the gap bench, td_switches, td_wellpump and td_lshift are simulated from their layouts: Magic's
-capacitance-only extraction of each drawn block, with the parallel fingers of each device merged back into
-one multi-finger device by tensiondoubler/merge_fingers.py (`make extracted`), because one PSP instance a
-finger doubled the cost of a run. The merge sums each finger's junction areas on the net where it has them,
-and at tt hi reads within 0.6 mV (VOUT) and 0.12 points (efficiency) of Magic's own netlist. The other blocks
-are simulated from their schematics with estimated wire loads, and the top level keeps estimated loads for
-the wiring between blocks. The sign-off log names the blocks that were simulated from their SPICE netlists.
+td_switches, td_wellpump and td_lshift are simulated from their layouts in these benches and in the gap bench:
+Magic's capacitance-only extraction of each drawn block, with the parallel fingers of each device merged back
+into one multi-finger device by tensiondoubler/merge_fingers.py (`make extracted`), because one PSP instance a
+finger doubled the cost of a run. td_caps, td_driver, td_nonoverlap, td_por and td_clamp have no layout yet.
+They are simulated from their schematics with estimated wire loads, and the top level keeps estimated loads for
+the wiring between blocks. That is why signoff labels every whole-circuit row "schematic", and the sign-off log
+names these five blocks under each row.
 
-The extraction gives wiring capacitance only. The switch row of td_switches is taken with resistance
-extraction as well, which adds 0.55 ohm to a series PMOS and 1.3 ohm to an NMOS of the pair at ss_hot, so the
-whole-circuit benches leave out that much wiring resistance. The extracted devices are also simulated with
-the kit's post-layout setting, which drops the model's gate overlap and fringe capacitance, and the
-capacitance-only extraction does not add it back: a 480 um switch shows 525 fF of gate extracted against
-720 fF on the schematic (switches_ron.sp at tt). The extracted figures are therefore slightly optimistic in
-gate charge, and this is on the pending list. The level shifter's row loads its outputs with the schematic's
-gate capacitance.
+The extraction gives wiring capacitance only, and signoff writes the extracted devices with the kit's
+post-layout setting (pre_layout=0), which drops the model's gate overlap and fringe capacitance. A
+capacitance-only extraction does not add that back: a 480 um switch shows 525 fF of gate extracted against
+720 fF on the schematic (switches_ron.sp at tt). The merged netlists therefore set pre_layout=1 on every drawn
+device, which counts the model's overlap and fringe capacitance on top of the extracted wiring and is the
+conservative view. This stand-in stays on the pending list as a tool item. The three views of hi at tt and
+1.2 V, each from `signoff sim` of the hi deck at commit a0ad814 (before the shorter decks, the circuit alone):
+
+| View | vout_v | ripple_mv | eff_pct |
+| --- | --- | --- | --- |
+| schematic (`--schematic`) | 2.2368 V | 27.35 | 75.56 % |
+| Magic's extraction, pre_layout=0 | 2.2400 V | 26.95 | 76.50 % |
+| the stand-in, pre_layout=1 (every bench) | 2.2320 V | 28.20 | 73.22 % |
+
+The stand-in reads below the schematic because the drawn blocks lose their estimated wire loads once drawn and
+the extracted wiring is larger. The switch row of td_switches is taken with resistance extraction as well,
+which adds 0.55 ohm to a series PMOS and 1.3 ohm to an NMOS of the pair at ss_hot, so the whole-circuit benches
+leave out that much wiring resistance. The level shifter's row loads its outputs with the schematic's gate
+capacitance.
 
 Every bench runs at reltol=2e-3 with gear integration and a 0.1 ns step limit. That choice was compared with
 reference runs at reltol=1e-4 on the hi and gap benches at tt. A 0.2 ns limit, which is cheaper at tt, stopped
 with a time step too small at ff_cold, and so did a 1 ns limit in the idle bench at tt
 (doc/failures/simulator_timestep.rst). The idle bench, which runs at tt alone, keeps 0.2 ns in its
-whole-circuit deck.
+whole-circuit deck. The gap deck sets no shunt option: it holds every enable latch of td_driver and td_lshift
+at its state for the operating point and checks that each latch node exists
+(doc/failures/gap_operating_point.rst).
 
-The logic's own supply current is missing from the whole-circuit figures, because Icarus draws none. The
-logic_cells bench measures it at 20 MHz: 8.0 uA at tt, 5.9 uA at ss_cold, 6.4 uA at ss_hot and 11.1 uA at
-ff_cold (the CI run at 094bfb2, schematic). In the hi bench at 1.2 V this is about 0.35 % of the input current at
-1 mA, so eff_pct reads about 0.3 points high. The idle bench adds it: it runs the logic's kit cells under the same stimulus and
-reports the sum.
+The whole-circuit decks ramp the supply from 0 V in 0.2 us, which shortens the time spent in reset, except the
+ramp bench (the specification's 5 us) and hi (1 us). On a 0.2 us ramp the well pump's thin-oxide pair is
+stressed at its first lift, while its flying capacitors are still empty: the hi bench read 1.656 V at tt and
+1.665 V at ss_hot at 1.32 V against the 1.65 V of the vgs_hi row, and 1.46 to 1.51 V on the 1 us ramp
+(doc/failures/short_supply_ramp.rst). The part is therefore specified for supply ramps of 1 us or slower at
+1.32 V; at 1.08 V (transients) and in the range bench at 1.32 V the 0.2 us ramp read 1.44 and 1.63 V.
+
+Icarus draws no supply current, so the logic's own current is added from its kit cells. The hi bench is a
+command (tensiondoubler/hi.py) that runs the whole circuit at every supply and, at 1.2 V, the logic's kit cells
+beside it under the same CLK, reset and RANGE (benches/hi_logic.sp). eff_pct counts the input power of both.
+The idle bench does the same for the no-load current.
 
 ## Start-up and range changes
 
@@ -188,19 +224,46 @@ switch, and the output clamp connects VOUT to VIN, so the level shifters have a 
 moves. After the reset releases, the clock runs at the CLK rate for 16 periods with only the well pump
 switching, so NW reaches about 2 VIN. The main pump then runs on its 1 : 10 segments for 16 more periods into
 the clamped output, which charges the flying capacitors to VIN and keeps the thin-oxide pair within 1.65 V.
-Then pre falls, the clamp opens, and the width and rate follow RANGE. The output clamp sits in a well of its
-own, tied to VIN while it conducts and to NW once it is open, because with its bulk on NW at 2 VIN it could
-not carry the load (doc/failures/clamp_body_effect.rst).
+Then pre falls, the clamp opens, and the full width runs at the CLK rate for 5 more periods whatever RANGE
+says, so that the low range starts near its own level. After that the width and rate follow RANGE. The output
+clamp sits in a well of its own, tied to VIN while it conducts and to NW once it is open, because with its
+bulk on NW at 2 VIN it could not carry the load (doc/failures/clamp_body_effect.rst).
 
-RANGE is synchronised to CLK. The range bench starts up with RANGE low at 100 uA, raises RANGE at 5 us, steps
-the load to 1 mA 1 us later, returns it to 100 uA after 0.8 us and lowers RANGE 100 ns after that. In the CI run
-above the pump rate changed 0.18 to 0.38 us after RANGE rose and 0.38 us after it fell, and the least VOUT after
-the rise was 1.927 V at ss_cold and 1.964 V at ff_cold (1.08 V), with thin-oxide stress at most 1.56 V and a
-well margin of -0.088 V or better at 1.32 V. So the load may step to 1 mA 1 us after RANGE rises, and must be
-back at 100 uA or less before RANGE falls.
+RANGE is synchronised to CLK. The range bench starts up with RANGE low at 100 uA, raises RANGE at 2.7 us, steps
+the load to 1 mA 1 us later, returns it to 100 uA after 0.8 us and lowers RANGE 100 ns after that.
+In the CI run at e004911 the pump rate changed 0.18 us after RANGE rose and 0.38 us after it fell. The
+least VOUT after the rise was 1.933 V at ss_cold and 1.963 V at ff_cold (1.08 V), with thin-oxide stress at
+most 1.630 V and a well margin of -0.145 V or better at 1.32 V. So the load may step to 1 mA 1 us after RANGE rises, and must be back at 100 uA or less before
+RANGE falls.
 
-The blocks' shortest benches were also run at the crossings of the specification's ranges that the corners
-leave out (doc/crossings.rst). The power-on reset failed with fast devices at 125 C and was mended.
+The power-on reset releases between 0.7 and 1.0 V on supply ramps from 0.2 us to 5 us and on a slow ramp, and
+falls back between 0.57 and 0.73 V, at the four corners and at the crossings of the specification's ranges that
+the corners leave out (doc/crossings.rst). It was mended twice: for fast devices at 125 C, and for the 0.2 us
+ramp of the whole-circuit benches, on which it released three times at tt
+(doc/failures/por_short_ramp.rst).
+
+## Supply transients
+
+The well pump's reservoir returns to VIN, so NW follows the supply from 0 V up before any switch conducts. A
+fall of VIN pulls NW down with it while VOUT keeps its charge, so td_clamp holds NW at VOUT through a PMOS
+switch whenever NW falls about 25 mV below it. In a reset, the well precharge, the output clamp and the clamp
+well's tie to VIN close only once VOUT is within a PMOS threshold of VIN, so a brown-out does not tie NW to a
+low VIN while VOUT is still high (doc/failures/well_rail_supply_steps.rst).
+
+The part holds supply steps of 0.24 V within 1.08 to 1.32 V, both ways and in both ranges, at slews up to
+0.24 V in 20 ns. A fall below the power-on reset's fall-back level resets the part, which then starts up again
+under load, and a dip to 0.8 V with the pump running does not reset it. The transients bench steps VIN at
+0.24 V in 20 ns and at 0.24 V a microsecond in RANGE high at 1 mA and in RANGE low at no load, dips it to 0.8 V,
+and takes it to 0.4 V and back. Its measurement refuses the run unless RST_N fell in the brown-out.
+
+In the CI run at e004911 (base supply 1.08 V) the 20 ns step up at 1 mA was the worst case of the well rail,
+-0.230 V at ss_cold and -0.245 V at ff_cold against -0.25 V, so 0.24 V in 20 ns is the fastest slew stated and
+holds with little margin. The least clamp margin was -0.202 and -0.216 V, the largest thin-oxide stress 1.441
+and 1.442 V. VOUT stayed at 1.937 V or more (ss_cold) and 1.966 V or more (ff_cold) through the 1 mA steps, and
+was back at 1.941 and 2.000 V under 100 uA at the end of the new start-up after the brown-out. The dip to 0.8 V
+with the pump running and 1 mA drawn took VOUT to 1.09 V at ss_cold and 1.37 V at ff_cold, without a reset, and
+VOUT rose again with the supply, to 1.89 V (ss_cold) and 1.99 V (ff_cold) 0.3 us after VIN was back at
+1.08 V. The supply range is 1.08 to 1.32 V, so the part holds no output figure during such a dip.
 
 ## Repository
 
@@ -210,9 +273,9 @@ leave out (doc/crossings.rst). The power-on reset failed with fast devices at 12
 | rtl/ | range_ctrl.sv, the synchroniser, start-up sequencer, clamp control, divider and clock select |
 | flow/ | the Yosys script that maps range_ctrl to kit cells |
 | layout/ | draw.py, the gdstk script of the three drawn blocks, and the extraction configuration |
-| benches/ | whole-circuit decks (hi, lo, idle, ramp, range), the gap and logic_cells decks; block benches and the crossings configuration in benches/blocks/ |
-| tensiondoubler/ | measurements, the idle command bench, the logic check, device tables, logic netlist writer, finger merge, plots |
+| benches/ | whole-circuit decks (hi, lo, idle, ramp, range, transients), the logic decks of the hi and idle commands, the gap and logic_cells decks; block benches and the crossings configuration in benches/blocks/ |
+| tensiondoubler/ | measurements, the hi and idle command benches and the deck composition they share, the logic check, device tables, logic netlist writer, finger merge, plots |
 | signoff/ | the sign-off configuration, one configuration a drawn block, the locked limits and corners, and the pending list |
 | tables/ | gm/ID, on-resistance, gate capacitance and delay tables, generated by tensiondoubler/tables.py |
-| tests/ | pytest of the measurements, the idle command, the logic check and the finger merge, on cases in tests/cases/; planted faults in tests/faults/ |
+| tests/ | pytest of the measurements, the hi and idle commands, the logic check and the finger merge, on cases in tests/cases/; planted faults in tests/faults/ |
 | doc/ | design review table, crossings, design failure notes and plots |
