@@ -11,7 +11,7 @@ CORNER ?= tt
 # every configuration in signoff/ but the locked files it includes
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extracted plots tables sim block check test signoff clean
+.PHONY: all build layout extracted plots tables sim block flow check test signoff clean
 
 all: build
 	@for bench in $(BENCHES); do \
@@ -77,6 +77,10 @@ block: build
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the kit's stock OpenROAD flow on range_ctrl, in build/flow whatever BUILD is
+flow:
+	$(PYTHON) -m tensiondoubler.flow
 
 # signoff exits non-zero on FAIL or ERROR; OPEN (all failures pending) exits zero
 signoff: build

@@ -1,0 +1,4 @@
+module range_ctrl (
+    input  logic clk,
+    input  logic rst_n
+    output logic ck
