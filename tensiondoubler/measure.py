@@ -298,27 +298,29 @@ def rate_change(waves, since, spacing, faster):
 
 # supply transients
 
-# the events of benches/transients.sp in order: steps in RANGE high at 1 mA, a dip and a brown-out with a new
-# start-up, then steps in RANGE low with no load
-EVENTS = ("up_edge_high", "down_edge_high", "up_slow_high", "down_slow_high", "dip", "brownout",
-          "up_edge_low", "down_slow_low", "up_slow_low", "down_edge_low")
-FULL_LOAD = EVENTS[:4]
+# the events of benches/transients.sp in order: steps in RANGE high at 1 mA and a dip
+STEP_EVENTS = ("up_edge_high", "down_edge_high", "up_slow_high", "down_slow_high", "dip")
+FULL_LOAD = STEP_EVENTS[:4]
+# and of benches/brownout.sp: a brown-out with a new start-up, then steps in RANGE low with no load
+BROWNOUT_EVENTS = ("brownout", "up_edge_low", "down_slow_low", "up_slow_low", "down_edge_low")
 
 
-def event_windows(waves):
-    """{name: (start, stop)} from the deck's event staircase, which must count 1 to 10 in order."""
+def event_windows(waves, events):
+    """{name: (start, stop)} from the deck's event staircase, which must count 1, 2, ... in order."""
     time, number = waves["time"], np.rint(wave(waves, "event"))
     starts = {}
-    for index, name in enumerate(EVENTS, 1):
+    for index, name in enumerate(events, 1):
         found = np.nonzero(number == index)[0]
         if not len(found):
             raise MeasureError(f"event {index} ({name}) is not in the run")
         starts[name] = time[found[0]]
-    order = [starts[name] for name in EVENTS]
+    if np.nanmax(number) > len(events):
+        raise MeasureError(f"the run counts {int(np.nanmax(number))} events, the deck {len(events)}")
+    order = [starts[name] for name in events]
     if any(later <= earlier for earlier, later in zip(order, order[1:])):
         raise MeasureError("the events are not in the order of the deck")
     stops = order[1:] + [time[-1]]
-    return {name: (start, stop) for name, start, stop in zip(EVENTS, order, stops)}
+    return {name: (start, stop) for name, start, stop in zip(events, order, stops)}
 
 
 def restart_vout_v(waves, start, stop, settle=200e-9):
@@ -333,22 +335,38 @@ def restart_vout_v(waves, start, stop, settle=200e-9):
     return span(time, vout, end - settle, end)[0]
 
 
+def margins(waves):
+    return {"well_margin_v": well_margin_v(waves), "clamp_margin_v": clamp_margin_v(waves),
+            "vgs_max_v": vgs_max_v(waves)}
+
+
 def transients_figures(waves):
-    windows = event_windows(waves)
+    windows = event_windows(waves, STEP_EVENTS)
+    time, vout, load = waves["time"], wave(waves, "vout"), wave(waves, "iload")
+    inside = time >= windows[STEP_EVENTS[0]][0]
+    if load[inside].min() < 0.9 * load[inside].max() or load[inside].max() <= 0:
+        raise MeasureError("the load is not held through the steps, so the least VOUT is not at full load")
+    result = margins(waves)
+    least = {name: span(time, vout, *windows[name])[0] for name in STEP_EVENTS}
+    # the specification's 1.90 V holds at 1 mA in RANGE high from VIN 1.08 V up, which the four steps keep
+    result["vout_min_v"] = min(least[name] for name in FULL_LOAD)
+    for name, value in least.items():
+        result[f"vout_min_{name}_v"] = value
+    return result
+
+
+def brownout_figures(waves):
+    windows = event_windows(waves, BROWNOUT_EVENTS)
     time, vout = waves["time"], wave(waves, "vout")
     start, stop = windows["brownout"]
     inside = (time >= start) & (time <= stop)
     if not np.any(wave(waves, "rst_n")[inside] < 0.5 * wave(waves, "vin")[inside]):
         raise MeasureError(f"RST_N never fell below half of VIN in the brown-out ({start * 1e6:.3f} to "
                            f"{stop * 1e6:.3f} us), so the new start-up was not tested")
-    result = {"well_margin_v": well_margin_v(waves), "clamp_margin_v": clamp_margin_v(waves),
-              "vgs_max_v": vgs_max_v(waves)}
-    least = {name: span(time, vout, *windows[name])[0] for name in EVENTS if name != "brownout"}
-    # the specification's 1.90 V holds at 1 mA in RANGE high from VIN 1.08 V up, which the four steps keep
-    result["vout_min_v"] = min(least[name] for name in FULL_LOAD)
-    for name, value in least.items():
-        result[f"vout_min_{name}_v"] = value
+    result = margins(waves)
     result["vout_restart_v"] = restart_vout_v(waves, start, stop)
+    for name in BROWNOUT_EVENTS[1:]:
+        result[f"vout_min_{name}_v"] = span(time, vout, *windows[name])[0]
     return result
 
 
@@ -375,6 +393,8 @@ def figures(bench, waves, args):
         return range_figures(waves, period, count)
     if bench == "transients":
         return transients_figures(waves)
+    if bench == "brownout":
+        return brownout_figures(waves)
     if bench == "gap":
         return {"gap_ns": gap_ns(waves, period, seconds(args.skip))}
     raise MeasureError(f"no bench '{bench}'")
@@ -382,7 +402,7 @@ def figures(bench, waves, args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tensiondoubler.measure")
-    parser.add_argument("bench", choices=["hi", "lo", "idle", "ramp", "range", "transients", "gap"])
+    parser.add_argument("bench", choices=["hi", "lo", "idle", "ramp", "range", "transients", "brownout", "gap"])
     parser.add_argument("waves", help="wrdata file; relative to $SIGNOFF_DIR where that is set")
     parser.add_argument("--period", default="50n", help="pump period")
     parser.add_argument("--periods", type=int, default=20, help="whole periods measured at the end of the run")

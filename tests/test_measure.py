@@ -389,21 +389,29 @@ def test_range_rising_before_the_low_range_window_fails():
 
 
 def test_transients_known_answer():
-    result = measure.transients_figures(waves("transients_brownout.txt"))
+    result = measure.transients_figures(waves("transients_steps.txt"))
     assert result["vout_min_v"] == pytest.approx(1.96, abs=1e-6)
     assert result["vout_min_up_edge_high_v"] == pytest.approx(1.97, abs=1e-6)
     assert result["vout_min_down_edge_high_v"] == pytest.approx(1.99, abs=1e-6)
     assert result["vout_min_dip_v"] == pytest.approx(1.5, abs=1e-6)
-    assert result["vout_min_down_edge_low_v"] == pytest.approx(1.91, abs=1e-6)
+    assert result["well_margin_v"] == pytest.approx(-0.15, abs=1e-6)
+    assert result["clamp_margin_v"] == pytest.approx(-0.2, abs=1e-6)
+    assert result["vgs_max_v"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_brownout_known_answer():
+    result = measure.brownout_figures(waves("transients_brownout.txt"))
     assert result["vout_restart_v"] == pytest.approx(1.95, abs=1e-6)
+    assert result["vout_min_up_edge_low_v"] == pytest.approx(1.94, abs=1e-6)
+    assert result["vout_min_down_edge_low_v"] == pytest.approx(1.91, abs=1e-6)
     assert result["well_margin_v"] == pytest.approx(-0.2, abs=1e-6)
     assert result["clamp_margin_v"] == pytest.approx(-0.25, abs=1e-6)
     assert result["vgs_max_v"] == pytest.approx(1.4, abs=1e-6)
 
 
-def test_transients_brownout_without_reset_is_refused():
+def test_brownout_without_reset_is_refused():
     with pytest.raises(measure.MeasureError, match="RST_N"):
-        measure.transients_figures(waves("transients_no_reset.txt"))
+        measure.brownout_figures(waves("transients_no_reset.txt"))
 
 
 def test_transients_garbled_input_fails():
@@ -412,19 +420,28 @@ def test_transients_garbled_input_fails():
 
 
 def test_transients_missing_event_fails():
-    data = waves("transients_brownout.txt")
-    data["event"] = np.minimum(data["event"], 9)
-    with pytest.raises(measure.MeasureError, match="event 10"):
+    data = waves("transients_steps.txt")
+    data["event"] = np.minimum(data["event"], 4)
+    with pytest.raises(measure.MeasureError, match="event 5"):
         measure.transients_figures(data)
 
 
-def test_transients_command_prints_no_figure_without_reset(capsys):
-    assert measure.main(["transients", str(CASES / "transients_no_reset.txt")]) == 1
-    assert "vout_min_v" not in capsys.readouterr().out
+def test_decks_swapped_are_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.transients_figures(waves("transients_brownout.txt"))
+    data = waves("transients_steps.txt")
+    data["event"] = np.where(data["event"] >= 1, data["event"] + 1, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.brownout_figures(data)
+
+
+def test_brownout_command_prints_no_figure_without_reset(capsys):
+    assert measure.main(["brownout", str(CASES / "transients_no_reset.txt")]) == 1
+    assert "vout_restart_v" not in capsys.readouterr().out
 
 
 def test_transients_least_vout_found_in_the_first_event_too():
-    data = waves("transients_brownout.txt")
+    data = waves("transients_steps.txt")
     first = (data["time"] > 1.4e-6) & (data["time"] < 1.6e-6)
     data["vout"] = np.where(first, data["vout"] - 0.1, data["vout"])
     assert measure.transients_figures(data)["vout_min_v"] == pytest.approx(1.87, abs=1e-6)

@@ -114,32 +114,49 @@ def startup():
     return {"time": time, "vout": vout}
 
 
-def transients(reset=True):
-    """Events 1 to 10 start at 1 to 10 us. VOUT 2.0 V dips in each event by the listed depth (the least at full
-    load is event 4, 1.96 V), and after the brown-out holds 1.95 V at 100 uA until the load is dropped at 6.8 us.
-    NW sits 0.1 V above VOUT but 0.2 V below it at 9.5 us, and the clamp well 0.05 V above VOUT: well margin
-    -0.2 V, clamp margin -0.25 V. The well pump's x1 reaches 1.4 V above VIN at 2.5 us. RST_N falls in the brown-out unless
-    reset is False."""
-    time = np.arange(0, 11e-6 + 1e-12, 20e-9)
-    depths = [0.03, 0.01, 0.02, 0.04, 0.5, None, 0.06, 0.07, 0.08, 0.09]
+def transients():
+    """Events 1 to 5 start at 1 to 5 us. VOUT 2.0 V dips in each event by the listed depth (the least at full
+    load is event 4, 1.96 V; the dip of event 5 reaches 1.5 V). NW sits 0.1 V above VOUT but 0.15 V below it at
+    3.5 us, and the clamp well 0.05 V above VOUT: well margin -0.15 V, clamp margin -0.2 V. The well pump's x1
+    reaches 1.3 V above VIN at 2.5 us."""
+    time = np.arange(0, 6e-6 + 1e-12, 20e-9)
+    depths = [0.03, 0.01, 0.02, 0.04, 0.5]
     points = [(0, 2.0)]
     for number, depth in enumerate(depths, 1):
         start = number * 1e-6
-        if depth is None:
-            points += [(start, 2.0), (start + 0.2e-6, 0.6), (start + 0.5e-6, 1.95), (start + 0.98e-6, 1.95)]
-        else:
-            points += [(start, 2.0), (start + 0.5e-6, 2.0 - depth), (start + 0.98e-6, 2.0)]
+        points += [(start, 2.0), (start + 0.5e-6, 2.0 - depth), (start + 0.98e-6, 2.0)]
     vout = pwl(time, points + [(time[-1], 2.0)])
-    vin = pwl(time, [(0, 1.2), (6.05e-6, 1.2), (6.1e-6, 0.4), (6.3e-6, 0.4), (6.35e-6, 1.2), (time[-1], 1.2)])
+    vin = np.full_like(time, 1.2)
+    nw = vout + 0.1 - pwl(time, [(0, 0), (3.4e-6, 0), (3.5e-6, 0.25), (3.6e-6, 0), (time[-1], 0)])
+    x1 = vin + pwl(time, [(0, 0), (2.49e-6, 0), (2.5e-6, 1.3), (2.51e-6, 0), (time[-1], 0)])
+    event = np.floor(time / 1e-6 + 1e-9).clip(0, 5)
+    return {"time": time, "vout": vout, "vin": vin, "iin": np.full_like(time, 2e-3), "iload": np.full_like(time, 1e-3),
+            "v1": vin, "v2": vin, "nw": nw, "cw": vout + 0.05, "x1": x1, "x2": vin.copy(), "rst_n": vin.copy(),
+            "event": event}
+
+
+def brownout(reset=True):
+    """Event 1, the brown-out, starts at 1 us: VIN falls to 0.4 V and VOUT to 0.6 V, which then holds 1.95 V at
+    100 uA until the load is dropped at 1.8 us. Events 2 to 5 start at 2 to 5 us, and VOUT 2.0 V dips in each by
+    0.06 to 0.09 V. NW sits 0.1 V above VOUT but 0.2 V below it at 4.5 us, and the clamp well 0.05 V above VOUT:
+    well margin -0.2 V, clamp margin -0.25 V. The well pump's x1 reaches 1.4 V above VIN at 2.5 us. RST_N falls
+    in the brown-out unless reset is False."""
+    time = np.arange(0, 6e-6 + 1e-12, 20e-9)
+    points = [(0, 2.0), (1e-6, 2.0), (1.2e-6, 0.6), (1.5e-6, 1.95), (1.98e-6, 1.95)]
+    for number, depth in zip(range(2, 6), [0.06, 0.07, 0.08, 0.09]):
+        start = number * 1e-6
+        points += [(start, 2.0), (start + 0.5e-6, 2.0 - depth), (start + 0.98e-6, 2.0)]
+    vout = pwl(time, points + [(time[-1], 2.0)])
+    vin = pwl(time, [(0, 1.2), (1.05e-6, 1.2), (1.1e-6, 0.4), (1.3e-6, 0.4), (1.35e-6, 1.2), (time[-1], 1.2)])
     rst_n = vin.copy()
     if reset:
-        rst_n = np.where((time > 6.12e-6) & (time < 6.4e-6), 0.0, vin)
-    nw = vout + 0.1 - pwl(time, [(0, 0), (9.4e-6, 0), (9.5e-6, 0.3), (9.6e-6, 0), (time[-1], 0)])
-    iload = pwl(time, [(0, 1e-3), (6.3e-6, 1e-3), (6.31e-6, 1e-4), (6.8e-6, 1e-4), (6.81e-6, 0), (time[-1], 0)])
+        rst_n = np.where((time > 1.12e-6) & (time < 1.4e-6), 0.0, vin)
+    nw = vout + 0.1 - pwl(time, [(0, 0), (4.4e-6, 0), (4.5e-6, 0.3), (4.6e-6, 0), (time[-1], 0)])
+    iload = pwl(time, [(0, 1e-3), (1.3e-6, 1e-3), (1.31e-6, 1e-4), (1.8e-6, 1e-4), (1.81e-6, 0), (time[-1], 0)])
     x1 = vin + pwl(time, [(0, 0), (2.49e-6, 0), (2.5e-6, 1.4), (2.51e-6, 0), (time[-1], 0)])
-    event = np.floor(time / 1e-6 + 1e-9).clip(0, 10)
+    event = np.floor(time / 1e-6 + 1e-9).clip(0, 5)
     return {"time": time, "vout": vout, "vin": vin, "iin": np.full_like(time, 2e-3), "iload": iload,
-            "v1": vin, "v2": vin, "nw": nw, "cw": vout + 0.05, "x1": x1, "x2": vin,
+            "v1": vin, "v2": vin, "nw": nw, "cw": vout + 0.05, "x1": x1, "x2": vin.copy(),
             "rst_n": rst_n, "event": event}
 
 
@@ -196,8 +213,9 @@ if __name__ == "__main__":
     write("clamp_well_low.txt", clamp(True, well_lag=0.18))
     write("ramp_waves.txt", ramp())
     write("startup.txt", startup())
-    write("transients_brownout.txt", transients())
-    write("transients_no_reset.txt", transients(reset=False))
+    write("transients_steps.txt", transients())
+    write("transients_brownout.txt", brownout())
+    write("transients_no_reset.txt", brownout(reset=False))
     lines = (HERE / "transients_brownout.txt").read_text().splitlines(keepends=True)
     lines[200] = lines[200].replace("e", "x", 1)
     (HERE / "transients_garbled.txt").write_text("".join(lines))
