@@ -1,11 +1,12 @@
-"""Full load, RANGE high: the whole circuit at every supply, and at the efficiency supply the logic's kit cells too."""
+"""Full load, RANGE high: the whole circuit at every supply, at the efficiency supply the logic's kit cells too, and
+at the lowest supply the model from its block runs at the same corner."""
 
 import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from tensiondoubler import measure
+from tensiondoubler import measure, model, model_blocks
 from tensiondoubler.decks import RunError, compose, logic_running, setting, simulate, tran_stop
 
 CIRCUIT_DECK = "benches/hi.sp"
@@ -38,6 +39,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=20, help="whole periods of the circuit measured at the end")
     parser.add_argument("--logic-periods", type=int, default=4, help="whole periods of the logic measured at the end")
     parser.add_argument("--logic-at", type=float, default=1.2, help="the supply at which efficiency is taken")
+    parser.add_argument("--model-at", type=float, default=1.08, help="the supply at which the model is compared")
+    parser.add_argument("--load", default="1m", help="the deck's load current, at which the model is evaluated")
     args = parser.parse_args(argv)
 
     try:
@@ -56,10 +59,13 @@ def main(argv=None):
                 stop = tran_stop(handle.read().splitlines(), path)
             runs.append((compose(path, header, netlist, vdd, root, None, directory), name, waves, directory, stop))
 
-        # one thread each, side by side, so the logic adds no wall time to the circuit's run
-        with ThreadPoolExecutor(len(runs)) as pool:
+        # one thread each, side by side, so the logic and the model's block runs add no wall time to the circuit's
+        with_model = abs(vdd - args.model_at) < 1e-6
+        with ThreadPoolExecutor(len(runs) + (2 if with_model else 0)) as pool:
             futures = [pool.submit(simulate, *run) for run in runs]
-        results = [future.result() for future in futures]
+            blocks = model_blocks.submit_blocks(pool, header, netlist, vdd, root, directory) if with_model else None
+            results = [future.result() for future in futures]
+            params = model_blocks.collect(blocks, vdd, root, directory)[0] if with_model else None
         circuit = results[0]
 
         result = {"vout_v": measure.vout_v(circuit, period, args.periods),
@@ -70,7 +76,11 @@ def main(argv=None):
             logic_running(logic, period, args.logic_periods)
             result["eff_pct"] = eff_pct(circuit, logic, period, args.periods, args.logic_periods)
             result["iin_logic_ua"] = measure.iin_ua(logic, period, args.logic_periods, settle=False)
-    except (RunError, measure.MeasureError, OSError, ValueError) as error:
+        if with_model:
+            predicted = model.evaluate(params, vdd, measure.seconds(args.load), range_high=True)["vout_v"]
+            result["model_vout_v"] = predicted
+            result["err_mv"] = abs(predicted - result["vout_v"]) * 1e3
+    except (RunError, measure.MeasureError, model.ModelError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -3,7 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tensiondoubler import hi
+from tensiondoubler import hi, model_blocks
+
+from test_model import block_figures
 
 ROOT = Path(__file__).parent.parent
 
@@ -70,11 +72,58 @@ def test_logic_current_moves_efficiency_the_right_way(signoff_run, capsys):
 
 
 def test_other_supplies_run_the_circuit_alone(signoff_run, capsys):
-    ran = signoff_run("1.08", circuit_waves())
+    ran = signoff_run("1.32", circuit_waves())
     assert hi.main([]) == 0
     figures = printed_figures(capsys)
     assert ran == ["benches/hi.sp"]
-    assert "eff_pct" not in figures and "vout_v" in figures
+    assert "eff_pct" not in figures and "err_mv" not in figures and "vout_v" in figures
+
+
+@pytest.fixture
+def block_runs(monkeypatch):
+    def use(**changes):
+        figures = block_figures(**changes)
+        ran = []
+
+        def run_block(name, *args):
+            ran.append(name)
+            return figures[name], 1e-7
+        monkeypatch.setattr(model_blocks, "run_block", run_block)
+        return ran
+    return use
+
+
+def test_lowest_supply_compares_the_model(signoff_run, block_runs, capsys):
+    ran = signoff_run("1.08", circuit_waves())
+    blocks = block_runs()
+    assert hi.main([]) == 0
+    figures = printed_figures(capsys)
+    assert ran == ["benches/hi.sp"]
+    assert sorted(blocks) == sorted(model_blocks.DECKS)
+    assert figures["err_mv"] == pytest.approx(abs(figures["model_vout_v"] - 2.0) * 1e3, abs=0.02)
+    assert 1.9 < figures["model_vout_v"] < 2.1
+
+
+def test_model_follows_the_block_runs_not_the_circuit(signoff_run, block_runs, capsys):
+    signoff_run("1.08", circuit_waves())
+    block_runs()
+    assert hi.main([]) == 0
+    full = printed_figures(capsys)["model_vout_v"]
+    signoff_run("1.08", circuit_waves())
+    block_runs(c_fly_f=1.014e-10)
+    assert hi.main([]) == 0
+    half = printed_figures(capsys)
+    assert half["model_vout_v"] < full - 0.1
+    assert half["err_mv"] > 100
+
+
+def test_a_failed_block_run_fails_the_bench(signoff_run, block_runs, capsys):
+    signoff_run("1.08", circuit_waves())
+    block_runs(rst_n_v=0.0)
+    assert hi.main([]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "RST_N" in printed.err
 
 
 def test_logic_in_reset_is_refused(signoff_run, capsys):
