@@ -68,7 +68,8 @@ class Parameters:
         missing = sorted(names - set(values))
         unknown = sorted(set(values) - names)
         if missing or unknown:
-            raise ModelError(f"parameters missing: {', '.join(missing) or 'none'}; unknown: {', '.join(unknown) or 'none'}")
+            raise ModelError(f"parameters missing: {', '.join(missing) or 'none'}; "
+                             f"unknown: {', '.join(unknown) or 'none'}")
         return cls(**values)
 
     @classmethod
@@ -230,11 +231,9 @@ def spectrum(params, vin, load_a, range_high=True, harmonics=10):
     """
     if harmonics < 1:
         raise ModelError("at least one harmonic")
-    evaluate(params, vin, load_a, range_high)
+    figures = evaluate(params, vin, load_a, range_high)
     pump = pump_range(params, range_high)
-    _, t_deliver = conduction_times(params, pump.f_hz)
-    i_out = vout_load(params, pump, load_a)
-    _, wave = ripple_wave(params, pump, i_out, t_deliver, points=4096)
+    _, wave = ripple_wave(params, pump, figures["iout_a"], figures["t_deliver_s"], points=4096)
     # one half period is the ripple's own period; its m-th line is the clock's 2m-th harmonic
     lines = np.abs(np.fft.rfft(wave)) * 2.0 / len(wave)
     result = []

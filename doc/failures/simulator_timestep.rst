@@ -376,3 +376,9 @@ gap                                 120        9 to 18 a sample
 ==================================  =========  ============
 
 The two transients runs started about 29 minutes into the run, after the locked rows' runs, and ended it.
+
+The model's block runs (benches/model, six decks, 0.63 us simulated in all, three at a time) took 38 to 44 CPU
+s a set at each of the four corners, at 1.08 V and 1.2 V, in the model bench run by hand on 2026-12-25. The hi
+command runs one set beside its whole-circuit deck at 1.08 V, and the model bench two sets a corner, so the
+model adds about 500 CPU s to a sign-off run, and its planted fault about 160 more, but little wall time, as
+the sets run beside longer runs.
