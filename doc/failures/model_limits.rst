@@ -15,16 +15,16 @@ Agreement with the transistors
 
 The hi command bench runs the block runs beside the whole circuit at 1.08 V and prints err_mv, the difference
 between the model's output and the same run's vout_v at 1 mA, RANGE high. Each row is one `signoff sim` of the
-hi bench on the extracted core with the code of commit 5ec398c, or the model bench at the same corner.
+hi bench at 1.08 V on the extracted core, with the code of commit 5ec398c.
 
-=========  ===========  ==============  ========  ======================================
-corner     hi vout_v    model vout_v    err_mv    run
-=========  ===========  ==============  ========  ======================================
-tt         1.9872 V     1.9871 V        0.13      hi, 1.08 V, model in the same run
-ss_cold    1.9540 V     1.9599 V        5.9       hi before the model, and the model bench
-ss_hot                  1.9549 V                  model bench only
-ff_cold                 1.9827 V                  model bench only
-=========  ===========  ==============  ========  ======================================
+=========  ===========  ==============  ========
+corner     vout_v       model_vout_v    err_mv
+=========  ===========  ==============  ========
+tt         1.9872 V     1.9871 V        0.13
+ss_cold    1.9540 V     1.9599 V        5.85
+ss_hot     1.9534 V     1.9549 V        1.52
+ff_cold    1.9838 V     1.9827 V        1.11
+=========  ===========  ==============  ========
 
 The model bench's own figures (extracted core for the three drawn blocks, the rest schematic):
 
@@ -41,7 +41,14 @@ ff_cold    1.9827 V    2.0076 V    148.8     1419                               
 ff_cold                                                   29.6        72.5 %     1.2 V
 =========  ==========  ==========  ========  ===========  ==========  =========  =========
 
-A set of block runs took 38 to 44 CPU seconds at each corner and supply.
+A set of block runs took 38 to 44 CPU seconds at each corner and supply. The output impedance at ss_hot,
+173.9 ohm, is within 1.1 ohm of the 175 ohm budget of the architecture, which model_rout_hi holds.
+
+With each flying capacitor at half its size (tests/faults/flying_cap_half.patch, applied to a copy), the model
+bench at tt and 1.08 V read rout_ohm 258.6 and vout_hi_v 1.853 V, so model_rout_hi, model_rout_lo,
+model_vout_hi and model_vout_lo fail. In `signoff run --only faults` the patched copy failed model_rout_hi at
+every corner, with 258.7 to 294.1 ohm. That command also runs every row of the configuration on the clean copy,
+which takes hours on three cores, so it was stopped before its end.
 
 Limits
 ------
