@@ -59,7 +59,7 @@ Findings on the plan
      - en_full switched at the ck edge, so segment b joined or left the end of the outgoing phase.
      - minor
      - The drivers and level shifters latch their enables while their own phase is off.
-     - a RANGE-change bench, not built yet (listed as pending)
+     - range bench, range_vout, range_vgs and range_well rows at ss_cold and ff_cold
    * - 8
      - A gap sample of the whole circuit with start-up took 65 to 90 s, so CI would run for 48 minutes.
      - serious
@@ -105,7 +105,6 @@ Findings of a second reading of the plan
        load must stay at 100 uA or less until 1 us after RANGE rises, and fall back before RANGE falls.
      - range bench of both directions under load, rows range_vout at 1.08 V and range_vgs, range_well at
        1.32 V, each at ss_cold and ff_cold
-       (listed as pending)
    * - 13
      - The output, efficiency and model rows are bound on transistors with the extracted core, but the
        whole-circuit benches simulate the schematic blocks. Some 30 ohm of drawn wiring in each switch would
@@ -229,7 +228,8 @@ the schematic blocks. The revision that answered them was read once more by hand
      - The reservoir stays on VIN. td_clamp gets a hold path: a comparator supplied from VOUT, which takes only a
        gate from NW, closes a PMOS switch from VOUT into NW once NW falls about 25 mV below VOUT, so a fall of
        VIN takes NW down only until that switch closes (doc/failures/well_rail_supply_steps.rst).
-     - transients bench, transients_well row at ss_cold and ff_cold
+     - brownout bench (RANGE low steps) and transients bench (RANGE high steps), brownout_well and
+       transients_well rows at ss_cold and ff_cold
    * - 26
      - In a brown-out to 0.75 V with the output near 2.3 V, the reset-time pull-downs of td_clamp took their
        gate drive from VIN. The clamp gate fell only to 0.91 V in 230 ns while NW lost 0.86 V: well margin
@@ -238,7 +238,7 @@ the schematic blocks. The revision that answered them was read once more by hand
      - The reset-time pull-downs of the precharge and of the clamp sit in series with devices on a signal that
        stays low while VOUT is more than a PMOS threshold above VIN. In a brown-out these switches stay open,
        the clamp well stays on NW and NW stays at VOUT through the hold path.
-     - transients bench (brown-out), transients_well and transients_clamp rows
+     - brownout bench, brownout_well and brownout_clamp rows
    * - 27
      - The gap deck set a 1 fF shunt on every node after one mismatch sample found no operating point on the
        extracted core. The shunt loads the current-starved stages of td_nonoverlap and raised gap_ns from
@@ -313,10 +313,10 @@ the schematic blocks. The revision that answered them was read once more by hand
        -0.217 V (RANGE low, no load) and -0.219 V (RANGE high, 1 mA) for a 20 ns step at tt, and -0.170 V
        for 0.24 V a microsecond. A smaller share of the reservoir on VIN moves this the wrong way.
      - serious
-     - The fastest slew stated is 0.24 V in 20 ns, both ways and in both ranges, and the transients bench steps
-       at it and at 0.24 V a microsecond. The 20 ns step up at 1 mA is the worst case of the well rail and
+     - The fastest slew stated is 0.24 V in 20 ns, both ways and in both ranges, and the transients bench
+       (RANGE high) and the brownout bench (RANGE low) step at it and at 0.24 V a microsecond. The 20 ns step up at 1 mA is the worst case of the well rail and
        holds with little margin (README).
-     - transients bench rows
+     - transients and brownout rows
    * - 37
      - The reset's fall-back level is about 0.53 to 0.77 V across the corners, so a dip to 0.75 V does not
        always reset. Where it does, the reset-time switches tie NW, the clamp well and VOUT to VIN, and gate
@@ -324,16 +324,16 @@ the schematic blocks. The revision that answered them was read once more by hand
      - serious
      - The reset-time switches close only once VOUT is within a PMOS threshold of VIN (26). td_por was mended
        for the 0.2 us ramp, and falls back at 0.567 to 0.731 V at the corners and crossings. The transients
-       bench dips to 0.8 V with the pump running and browns out to 0.4 V, and its measurement refuses the run
-       unless RST_N fell.
-     - transients bench (brown-out below the lowest fall-back level, refused unless RST_N fell; a dip just
-       above it with the pump running)
+       bench dips to 0.8 V with the pump running, and the brownout bench takes VIN to 0.4 V, and its
+       measurement refuses the run unless RST_N fell.
+     - brownout bench (below the lowest fall-back level, refused unless RST_N fell); transients bench (a dip
+       just above it with the pump running)
    * - 38
      - Costed run by run, the logic's kit cells in all 12 hi runs and a transients bench at all eight lo
        points would have come to about 40,000 CPU s.
      - serious
-     - The logic's kit cells run in hi at 1.2 V only, transients is a bench of its own at ss_cold and
-       ff_cold, lo has a fast start, and the budget is restated from a cost table.
+     - The logic's kit cells run in hi at 1.2 V only, the supply transients are two benches of their own at
+       ss_cold and ff_cold, lo has a fast start, and the budget is restated from a cost table.
      - cost table in doc/failures/simulator_timestep.rst; CI time and CPU seconds in the README
 
 Findings met in design
@@ -428,7 +428,7 @@ Findings met in design
      - The clamp well's capacitor to VIN raised from 1.9 to 4.06 pF, so the well follows the ramp more
        closely before its tie closes: -0.151 V at the same point. The larger well capacitance shares its
        charge with NW when the clamp opens, so lo's series-PMOS well margin there fell from -0.076 to -0.126 V.
-     - clamp_lo, transients_clamp and clamp_ramp rows
+     - clamp_lo, brownout_clamp and clamp_ramp rows
    * - D11
      - With the kit's overlap and fringe capacitance restored on the drawn devices and the logic's own current
        counted, efficiency at tt and 1.2 V reads about 73 %, below the 75 % stretch row (eff_typical).
@@ -449,3 +449,18 @@ Findings met in design
      - moderate
      - The outputs are loaded with their next-stage gates and wiring, as in the logic_cells deck.
      - efficiency at ff_cold
+   * - D14
+     - The single transients bench of 14.8 us started 41 minutes into the clean-clone sign-off run at 32b263c,
+       after the locked rows' runs, and ended it 27 minutes later, so the run took 68 minutes.
+     - serious
+     - Split into two decks that run side by side: the steps in RANGE high with the dip (7.0 us) and the
+       brown-out with the steps in RANGE low (10.4 us, with a start-up of its own). Each takes about 15
+       minutes, and the worse figure of the two reads within 2 mV of the single deck at ss_cold and ff_cold.
+     - transients and brownout rows; CI time in the README
+   * - D15
+     - The model's ripple reads 5 to 7 mV below the hi bench at 1.08 V (22.7 against 27.6 mV at tt), and its
+       efficiency leaves out the logic's own current, about 0.3 points.
+     - minor
+     - Not fixed; both are stated as limits of the model (doc/failures/model_limits.rst). The model's rows
+       hold the specification's limits with room, and model_agreement binds its output.
+     - model bench rows; model_agreement

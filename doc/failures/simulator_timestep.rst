@@ -276,8 +276,8 @@ and run to the end (Gap bench operating point).
 Cost table
 ----------
 
-The sign-off run is held to about 240 simulated microseconds of transistor-level simulation, counted from the
-decks, with CPU seconds recorded beside them because the machines differ by about 30 %. Three changes brought
+The sign-off run is held to about 250 simulated microseconds of transistor-level simulation with the model's
+block runs (about 240 without them), counted from the decks, with CPU seconds recorded beside them because the machines differ by about 30 %. Three changes brought
 the whole-circuit decks down to it. Every whole-circuit deck but the ramp bench ramps the supply in 0.2 us
 in place of 1 us, so the reset releases about 0.7 us sooner. range_ctrl runs the full width at the clk rate
 for 5 periods after the clamp opens, whatever RANGE says, so the low range starts near its own level rather
@@ -291,12 +291,17 @@ hi                                   12    4.3 us           51.6 us         347 
 lo                                   8     5.5 us           44 us           375 (ss_cold, 1.08 V), 331 (ff_cold, 1.32 V)
 ramp                                 4     10 us            40 us           about 1350 in CI at 28cf018, not run here
 range                                4     5.2 us           20.8 us         417 (ss_cold, 1.08 V), 415 (ff_cold, 1.32 V)
-transients                           2     14.8 us          29.6 us         about 1100 to 1300 (ss_cold, ff_cold), wall time
+transients, steps in RANGE high      2     7.0 us           14 us           885, 933 wall (ss_cold, ff_cold)
+brownout, steps in RANGE low         2     10.4 us          20.8 us         917, 951 wall (ss_cold, ff_cold)
 idle, whole circuit and logic cells  1     7 + 3.3 us       10.3 us         289 + 333 (tt)
 logic_cells                          4     3.1 us           12.4 us         316 (tt), 305 (ss_cold)
 gap                                  120   0.15 us          18 us           13 to 23 a sample in CI at 094bfb2
 hi at 1.2 V, logic cells             4     2.3 us           9.2 us          518 wall (tt, 2.4 us deck, shared core)
-total                                                       235.9 us
+total, whole circuit and logic                              241.1 us
+model block runs, hi at 1.08 V       4     0.63 us          2.5 us          38 to 44 a set
+model bench, 1.08 and 1.2 V          8     0.63 us          5.0 us          38 to 44 a set
+planted model fault, 1.08 V          4     0.63 us          2.5 us          the same
+total                                                       251.1 us
 ===================================  ====  ===============  ==============  ==============================================
 
 The measured runs had one core each of an 8-core machine that carried other runs, on 2026-12-24, with
@@ -377,8 +382,33 @@ gap                                 120        9 to 18 a sample
 
 The two transients runs started about 29 minutes into the run, after the locked rows' runs, and ended it.
 
-The model's block runs (benches/model, six decks, 0.63 us simulated in all, three at a time) took 38 to 44 CPU
+The model's block runs (benches/model, six decks, 0.63 us simulated in all) took 38 to 44 CPU
 s a set at each of the four corners, at 1.08 V and 1.2 V, in the model bench run by hand on 2026-12-25. The hi
 command runs one set beside its whole-circuit deck at 1.08 V, and the model bench two sets a corner, so the
 model adds about 500 CPU s to a sign-off run, and its planted fault about 160 more, but little wall time, as
 the sets run beside longer runs.
+
+The supply transients in two decks
+----------------------------------
+
+The next clean-clone run (.ci/run, 8 cores, 2026-12-25, commit 32b263c) ended in SIGNOFF OPEN and took 4109 s
+of wall time and 24,276 CPU s of user time, while the machine also carried other simulation work: each of its
+runs had about 60 % of a core for its first 13 minutes. Time from each deck being written to its waveform being
+written:
+
+==================================  =========  ============  =====================
+bench                               runs       s a run       started, minutes in
+==================================  =========  ============  =====================
+hi, 1 us ramp, 4.3 us               12         670 to 830    0 and 12 to 14
+lo                                  8          490 to 760    0 and 24
+ramp                                4          1070 to 1180  24 to 26
+gap                                 120        short         33 to 41
+idle, both decks                    1          445           41
+transients, 14.8 us                 2          1590, 1620    41
+logic_cells                         4          400 to 420    41 to 43
+range                               4          570 to 610    45 to 49
+==================================  =========  ============  =====================
+
+The transients runs set the tail. Split into two decks of 7.0 and 10.4 us that run side by side, each took about
+15 minutes (Two decks, doc/failures/well_rail_supply_steps.rst), at the cost of 2.6 us more a corner for the
+brownout deck's own start-up.

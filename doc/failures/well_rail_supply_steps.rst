@@ -184,3 +184,29 @@ transients bench well_margin_v -0.2295 V, clamp_margin_v -0.2021 V, vgs_max_v 1.
 ss_cold, and -0.2448 V, -0.2165 V, 1.442 V and 1.966 V at ff_cold. The larger capacitor shares its charge with
 NW when the clamp opens and the clamp well joins NW, so the series-PMOS well margin in lo fell from -0.035 to
 -0.064 V at 1.08 V and from -0.076 to -0.126 V at 1.32 V.
+
+Two decks
+---------
+
+The single deck of 14.8 us set the tail of the sign-off run (CI at 32b263c: it started 41 minutes in and ran
+27 minutes), so its events are now split into two decks of their own that signoff runs side by side. The
+transients deck keeps the steps in RANGE high at 1 mA and the dip (7.0 us). The brownout deck starts up in
+RANGE high at 1 mA, browns out at 2.6 us, and then takes the new start-up and the steps in RANGE low at no load
+as before (10.4 us). In `signoff sim` of each deck at ss_cold and ff_cold, 1.08 V, at commit ae19b73, on the
+extracted core:
+
+==========================  ====================  ====================  ====================
+figure                      single deck (CI)      transients deck       brownout deck
+==========================  ====================  ====================  ====================
+well_margin_v, ss_cold      -0.2295 V             -0.2279 V             -0.2295 V
+well_margin_v, ff_cold      -0.2448 V             -0.2448 V             -0.2418 V
+clamp_margin_v, ss_cold     -0.2021 V             -0.1476 V             -0.2021 V
+clamp_margin_v, ff_cold     -0.2165 V             -0.1219 V             -0.2165 V
+vgs_max_v, ss_cold          1.4405 V              1.4245 V              1.4405 V
+vgs_max_v, ff_cold          1.4420 V              1.4420 V              1.4355 V
+vout_min_v, ss_cold         1.9370 V              1.9370 V
+vout_min_v, ff_cold         1.9657 V              1.9657 V
+==========================  ====================  ====================  ====================
+
+The worse of the two decks reads within 2 mV of the single deck in every figure. The runs took 885 and 933 s
+(transients) and 917 and 951 s (brownout) from deck to waveform, the four side by side on 8 cores.

@@ -32,23 +32,13 @@ td_por ──rst_n──►          ──q1,q2──────────�
 ## Results
 
 Every figure below comes from `signoff run` in .ci/run on a clean clone with an empty HOME (8 cores,
-2026-12-25), unless it says otherwise. td_switches, td_wellpump and td_lshift were simulated from their
-extracted layouts with the stand-in of Simulation views (pre_layout=1), td_caps, td_driver, td_nonoverlap,
-td_por and td_clamp from their schematics, which have no layout yet (so signoff labels the rows "schematic"),
-and the logic in Icarus behind kit buffers. The supply of each figure is given where a row holds several.
-
-Neither clean-clone run of this work ended in SIGNOFF OPEN, and no whole CI has been run on the final
-decks. The run at e004911 ended in SIGNOFF FAIL on two rows of the hi bench, which then ramped its supply in
-0.2 us: vgs_hi read 1.656 V at tt and 1.665 V at ss_hot (1.32 V), and the logic's kit-cell deck stopped with a
-time step too small at ff_cold, so efficiency had no figure there. Every row outside the hi bench below comes
-from that run. hi then went back to a 1 us ramp, and the run at 4c667d0 gave the hi rows below, but its
-logic deck stopped in the same way at tt, so that run fails too. The logic deck of the hi command now follows
-the logic_cells deck (ideal supply, reset from a source through 1 kohm, loaded outputs), which ran to the end
-at the four corners in the logic_cells bench. Run alone outside signoff with the corner
-headers of that run (tensiondoubler.decks, commit after 4c667d0), the new deck ran to the end at the four
-corners and read 8.41, 6.81, 8.10 and 9.19 uA at tt, ss_cold, ss_hot and ff_cold, within 0.01 uA of the old
-deck where that one ran. The tt efficiency below takes the circuit's power from the run at 4c667d0 (73.10 %
-alone) and adds the 8.41 uA of the new deck.
+2026-12-25, commit 32b263c), unless it says otherwise. td_switches, td_wellpump and td_lshift were simulated
+from their extracted layouts with the stand-in of Simulation views (pre_layout=1), td_caps, td_driver,
+td_nonoverlap, td_por and td_clamp from their schematics, which have no layout yet (so signoff labels the rows
+"schematic"), and the logic in Icarus behind kit buffers. The supply of each figure is given where a row holds
+several. That run ended in SIGNOFF OPEN: every row that failed was on the pending list, which then also held
+the model, the logic bench and the flow, not built at that commit. The three drawn blocks' configurations
+ended in SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -90,14 +80,17 @@ schematic before the core was drawn, drawn by tensiondoubler/plot_ramp.py).
 
 ![Start-up ramp at ss_cold](doc/plots/ramp_ss_cold.png)
 
-The run at e004911 took 3226 s of wall time (53:46) and 20,984 s of user time on 8 cores, within the 55
-minutes that the sign-off run must stay within. Its decks came to 225.9 simulated microseconds of whole-circuit
-and logic simulation, and 7.2 us more in the drawn blocks' rows. With hi at 4.3 us on a 1 us ramp and its logic
-deck at 2.3 us, the decks now come to 235.9 us, plus the same 7.2 us (the cost table of the simulator note,
-doc/failures/simulator_timestep.rst). The run at 4c667d0 was ended about 35 minutes in, after its hi runs had
-ended and its logic deck at tt was known to have stopped, so the wall time of the final decks has not been
-measured in a whole run. The two
-transients runs start after the locked rows' runs, about 29 minutes in, and end the run.
+The run at 32b263c took 4109 s of wall time (68:29) and 24,276 s of user time on 8 cores, over the 55 minutes
+that the sign-off run was to stay within. The machine carried other simulation work through the whole run: for
+its first 13 minutes each of its runs had about 60 % of a core, and each run took 15 to 50 % longer than the same
+deck in the clean run at e004911 (3226 s, 20,984 s of user time, hi then at 3.5 us). Its two transients runs of
+14.8 us started 41 minutes in, after the locked rows' runs, and ended the run 27 minutes later. The transients
+are therefore split into two decks that run side by side, the steps in RANGE high with the dip (7.0 us) and the
+brown-out with the steps in RANGE low (10.4 us), whose worse figure reads within 2 mV of the single deck's at ss_cold and
+ff_cold, and which take about 15 minutes each (Supply transients). The decks now come to 241.1 simulated
+microseconds of whole-circuit and logic simulation, 7.6 us of the model's block runs (one set beside each hi
+run at 1.08 V and two a corner in the model bench), 2.5 us more for the planted model fault, and 7.2 us in the
+drawn blocks' rows (the cost table of the simulator note, doc/failures/simulator_timestep.rst).
 
 The limits are the specification's. Rows not met yet, and the parts not built yet, are listed in
 signoff/pending with their reasons, and `signoff run` prints them.
@@ -106,7 +99,7 @@ signoff/pending with their reasons, and `signoff run` prints them.
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds both views of the logic and the drawn blocks, runs the typical benches (hi, lo, idle, ramp, range, gap, logic_cells, transients), then prints their figures |
+| `make` | builds both views of the logic and the drawn blocks, runs the typical benches (hi, lo, idle, ramp, range, gap, logic_cells, transients, brownout), then prints their figures |
 | `make check` | builds from source, runs the tests, then `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=hi CORNER=ss_cold` | one bench of the sign-off configuration at one corner |
 | `make block BENCH=clamp_tran CORNER=ss_cold` | one block bench of benches/blocks at one corner |
@@ -114,6 +107,10 @@ signoff/pending with their reasons, and `signoff run` prints them.
 | `make extracted` | extracts the drawn blocks and merges their fingers, for the whole-circuit benches |
 | `make plots` | redraws the layout pictures in doc/plots |
 | `make tables` | regenerates the device tables in tables/ from kit sweeps |
+| `make flow` | runs the kit's stock OpenROAD flow on range_ctrl in build/flow and prints its slack and violations |
+| `make sweeps` | runs the model at the four corners and whole-circuit points at tt, and writes doc/sweeps.rst and its plots (outside CI, about an hour of CPU for the points) |
+| `make datasheet RUNS=folder RUN_NAME=name` | writes the datasheet's characteristics table from the named sign-off runs |
+| `make ramp-plot RAMP_RUN=folder CORNER=corner` | draws the start-up plot of the datasheet from a ramp run |
 
 `make check` is the test command, and .ci/run calls it after installing what it uses. The crossings of
 doc/crossings.rst are run by hand with `signoff sim benches/blocks/crossings.toml BENCH --corner CROSSING`.
@@ -161,7 +158,7 @@ The pictures are drawn by tensiondoubler/plot_layout.py from the GDS (`make plot
 
 ## Simulation views
 
-The whole-circuit benches (hi, lo, idle, ramp, range, transients) run every analog block as transistors. The
+The whole-circuit benches (hi, lo, idle, ramp, range, transients, brownout) run every analog block as transistors. The
 logic runs as its synthesised gate-level netlist in Icarus inside the same ngspice run (d_cosim), behind a kit
 buffer at transistor level on every input and output (blocks/range_ctrl_cosim.spice). The same netlist as
 kit-cell transistors is checked at every corner by the logic_cells bench, which runs reset, the start-up
@@ -217,6 +214,33 @@ command (tensiondoubler/hi.py) that runs the whole circuit at every supply and, 
 beside it under the same CLK, reset and RANGE (benches/hi_logic.sp). eff_pct counts the input power of both.
 The idle bench does the same for the no-load current.
 
+## Model
+
+tensiondoubler/model.py gives the output impedance in the slow- and fast-switching limits and between them,
+the output at any load and clock, the ripple, the input current and efficiency, and the ripple spectrum at the
+pump frequency and its harmonics, in both ranges. Its parameters come from six short block runs at the corner
+and supply (benches/model, run by tensiondoubler/model_blocks.py on the same netlists as the whole circuit):
+switch and driver on-resistance, flying and hold capacitance, top- and bottom-plate parasitics, gate and level
+shifter charge per period, static currents and the dead times. The hi command runs one set beside its
+whole-circuit deck at 1.08 V and prints err_mv, the model's output at 1 mA less the same run's vout_v, which
+the specification holds to 30 mV. The model bench runs the block runs and the model alone at each corner, for
+rows of the project's own on the model's output, impedance, ripple and efficiency, and a planted fault (the
+flying capacitors at half their size) fails its impedance row. `make sweeps` carries the long load and clock
+sweeps with transistor points beside them (doc/sweeps.rst). The model's equations and its known limits are in
+doc/failures/model_limits.rst. In `signoff sim` runs of the hi bench at 1.08 V (commit 5ec398c) err_mv was 0.13,
+5.85, 1.52 and 1.11 mV at tt, ss_cold, ss_hot and ff_cold.
+
+## Logic verification
+
+Besides its kit-cell bench (logic_cells), range_ctrl has a self-checking testbench around a reference model of
+its sequence and a reset test, both run in Icarus on the RTL and on the gate-level netlist by the logic
+command, and it goes through the kit's stock OpenROAD flow by one script (tensiondoubler/flow.py, settings in
+flow/) at the slow and fast corners with a 5 % derate. doc/logic.rst describes the stimulus and the checks. In
+`signoff sim` runs at commit 48980b0 the bench counted 0 failures in 122,068 comparisons on each view, the reset
+test left no output unknown, and the routed logic had 12.10 ns of setup slack at the slow corner, 0.091 ns of
+hold slack at the fast corner, and no routing, DRC or antenna violation. A planted fault, a clock select that
+changes on any falling CLK edge, made the bench count 5748 failures on a patched copy.
+
 ## Start-up and range changes
 
 While the power-on reset is asserted, every phase is low, td_clamp holds NW at VIN through a thick-oxide
@@ -252,18 +276,22 @@ low VIN while VOUT is still high (doc/failures/well_rail_supply_steps.rst).
 
 The part holds supply steps of 0.24 V within 1.08 to 1.32 V, both ways and in both ranges, at slews up to
 0.24 V in 20 ns. A fall below the power-on reset's fall-back level resets the part, which then starts up again
-under load, and a dip to 0.8 V with the pump running does not reset it. The transients bench steps VIN at
-0.24 V in 20 ns and at 0.24 V a microsecond in RANGE high at 1 mA and in RANGE low at no load, dips it to 0.8 V,
-and takes it to 0.4 V and back. Its measurement refuses the run unless RST_N fell in the brown-out.
+under load, and a dip to 0.8 V with the pump running does not reset it. Two decks show this from a base supply
+of 1.08 V. The transients deck steps VIN by 0.24 V in 20 ns and at 0.24 V a microsecond, both ways, in RANGE
+high at 1 mA, then dips it to 0.8 V. The brownout deck takes VIN to 0.4 V and back with the pump running at
+1 mA, lowers RANGE and the load to 100 uA during the reset, and after the new start-up makes the same steps in
+RANGE low at no load. Its measurement refuses the run unless RST_N fell in the brown-out. Both decks hold the
+well, clamp and stress rows of the project's own at ss_cold and ff_cold.
 
-In the CI run at e004911 (base supply 1.08 V) the 20 ns step up at 1 mA was the worst case of the well rail,
--0.230 V at ss_cold and -0.245 V at ff_cold against -0.25 V, so 0.24 V in 20 ns is the fastest slew stated and
-holds with little margin. The least clamp margin was -0.202 and -0.216 V, the largest thin-oxide stress 1.441
-and 1.442 V. VOUT stayed at 1.937 V or more (ss_cold) and 1.966 V or more (ff_cold) through the 1 mA steps, and
-was back at 1.941 and 2.000 V under 100 uA at the end of the new start-up after the brown-out. The dip to 0.8 V
-with the pump running and 1 mA drawn took VOUT to 1.09 V at ss_cold and 1.37 V at ff_cold, without a reset, and
-VOUT rose again with the supply, to 1.89 V (ss_cold) and 1.99 V (ff_cold) 0.3 us after VIN was back at
-1.08 V. The supply range is 1.08 to 1.32 V, so the part holds no output figure during such a dip.
+In the runs of the two decks at commit ae19b73 (`signoff sim` at ss_cold and ff_cold, 1.08 V) the 20 ns step up
+at 1 mA was the worst case of the well rail, -0.228 V at ss_cold and -0.245 V at ff_cold against -0.25 V, so
+0.24 V in 20 ns is the fastest slew stated and holds with little margin. The brown-out gave -0.229 and
+-0.242 V. The least clamp margin was -0.202 and -0.216 V, both in the brownout deck, and the largest thin-oxide
+stress 1.441 and 1.442 V. VOUT stayed at 1.937 V or more (ss_cold) and 1.966 V or more (ff_cold) through the
+1 mA steps, and was back at 1.941 and 2.000 V under 100 uA at the end of the new start-up after the brown-out.
+The dip to 0.8 V with the pump running and 1 mA drawn took VOUT to 1.09 V at ss_cold and 1.37 V at ff_cold,
+without a reset, and VOUT rose again with the supply. The supply range is 1.08 to 1.32 V, so the part holds no
+output figure during such a dip.
 
 ## Repository
 
@@ -271,11 +299,11 @@ VOUT rose again with the supply, to 1.89 V (ss_cold) and 1.99 V (ff_cold) 0.3 us
 | --- | --- |
 | blocks/ | one SPICE subcircuit a leaf block, the top level that wires them, and the mixed-signal view of the logic |
 | rtl/ | range_ctrl.sv, the synchroniser, start-up sequencer, clamp control, divider and clock select |
-| flow/ | the Yosys script that maps range_ctrl to kit cells |
+| flow/ | the Yosys script that maps range_ctrl to kit cells, and the settings, constraints and report script of the stock OpenROAD flow |
 | layout/ | draw.py, the gdstk script of the three drawn blocks, and the extraction configuration |
-| benches/ | whole-circuit decks (hi, lo, idle, ramp, range, transients), the logic decks of the hi and idle commands, the gap and logic_cells decks; block benches and the crossings configuration in benches/blocks/ |
-| tensiondoubler/ | measurements, the hi and idle command benches and the deck composition they share, the logic check, device tables, logic netlist writer, finger merge, plots |
+| benches/ | whole-circuit decks (hi, lo, idle, ramp, range, transients, brownout), the logic decks of the hi and idle commands, the gap and logic_cells decks; the model's block decks in benches/model/, the logic's testbenches in benches/logic/, the sweep decks in benches/sweeps/, block benches and the crossings configuration in benches/blocks/ |
+| tensiondoubler/ | measurements, the model and its block runs, the hi and idle command benches and the deck composition they share, the logic bench and flow commands, the logic check, device tables, logic netlist writer, finger merge, sweeps, the datasheet table and plots |
 | signoff/ | the sign-off configuration, one configuration a drawn block, the locked limits and corners, and the pending list |
 | tables/ | gm/ID, on-resistance, gate capacitance and delay tables, generated by tensiondoubler/tables.py |
-| tests/ | pytest of the measurements, the hi and idle commands, the logic check and the finger merge, on cases in tests/cases/; planted faults in tests/faults/ |
-| doc/ | design review table, crossings, design failure notes and plots |
+| tests/ | pytest of the measurements, the model, the hi and idle commands, the logic bench and flow commands, the logic check, the finger merge, the sweeps and the datasheet table, on cases in tests/cases/; planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, logic verification, sweeps, crossings, design failure notes and plots |
