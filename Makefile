@@ -11,7 +11,7 @@ CORNER ?= tt
 # every configuration in signoff/ but the locked files it includes
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extracted plots tables sim block check test signoff clean
+.PHONY: all build layout extracted plots tables sim block check test signoff clean sweeps sweep-runs datasheet ramp-plot
 
 all: build
 	@for bench in $(BENCHES); do \
@@ -64,6 +64,69 @@ $(BUILD)/range_ctrl.vvp: $(BUILD)/range_ctrl.v
 	$(IVERILOG) -g2012 -gno-specify -s range_ctrl -o $@ $(BUILD)/timescale.v $< \
 		$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> $(BUILD)/range_ctrl.iverilog.log \
 		|| { grep -v 'sorry: ifnone' $(BUILD)/range_ctrl.iverilog.log; exit 1; }
+
+# long sweeps, outside CI: whole-circuit points at tt beside the model's curves, recorded in doc/sweeps.rst with
+# plots in doc/plots. A point's log is kept whether its run passed or failed, and a point with a log is not run
+# again; delete the log to repeat it.
+SWEEPS = $(BUILD)/sweeps
+SWEEP_CONFIG = benches/sweeps/sweeps.toml
+SWEEP_VDD = 1.08
+HI_LOADS = 2m 200u 1m
+LO_LOADS = 300u 30u 100u
+HI_CLOCKS = 25n
+SLOW_CLOCKS = 100n
+MODEL_CORNERS = tt ss_hot ss_cold ff_cold
+SWEEP_RUNS = $(HI_LOADS:%=$(SWEEPS)/hi_load_%.log) $(LO_LOADS:%=$(SWEEPS)/lo_load_%.log) \
+	$(HI_CLOCKS:%=$(SWEEPS)/hi_clock_%.log) $(SLOW_CLOCKS:%=$(SWEEPS)/hi_slow_%.log) \
+	$(MODEL_CORNERS:%=$(SWEEPS)/model_%.log)
+
+sweeps: sweep-runs
+	$(PYTHON) -m tensiondoubler.sweeps --runs $(SWEEPS) --vdd $(SWEEP_VDD) --record doc/sweeps.rst --plots doc/plots
+
+sweep-runs: $(SWEEP_RUNS)
+
+$(SWEEPS)/hi_load_%.log: | build
+	mkdir -p $(SWEEPS)
+	-$(SIGNOFF) sim $(SWEEP_CONFIG) hi_load --corner tt --at vdd=$(SWEEP_VDD) --at iload=$* \
+		--out $(SWEEPS)/hi_load_$* > $@.part 2>&1
+	mv $@.part $@
+
+$(SWEEPS)/hi_clock_%.log: | build
+	mkdir -p $(SWEEPS)
+	-$(SIGNOFF) sim $(SWEEP_CONFIG) hi_load --corner tt --at vdd=$(SWEEP_VDD) --at tclk=$* \
+		--out $(SWEEPS)/hi_clock_$* > $@.part 2>&1
+	mv $@.part $@
+
+$(SWEEPS)/hi_slow_%.log: | build
+	mkdir -p $(SWEEPS)
+	-$(SIGNOFF) sim $(SWEEP_CONFIG) hi_slow --corner tt --at vdd=$(SWEEP_VDD) --at tclk=$* \
+		--out $(SWEEPS)/hi_slow_$* > $@.part 2>&1
+	mv $@.part $@
+
+# the sign-off configuration's own lo deck, whose load is a parameter
+$(SWEEPS)/lo_load_%.log: | build
+	mkdir -p $(SWEEPS)
+	-$(SIGNOFF) sim $(CONFIG) lo --corner tt --at vdd=$(SWEEP_VDD) --at iload=$* \
+		--out $(SWEEPS)/lo_load_$* > $@.part 2>&1
+	mv $@.part $@
+
+$(SWEEPS)/model_%.log: $(wildcard tensiondoubler/model.py) | build
+	mkdir -p $(SWEEPS)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(SWEEPS)/model_$* > $@.part 2>&1
+	mv $@.part $@
+
+# the datasheet's electrical characteristics and area line from a sign-off run, for example
+# make datasheet RUN=build/signoff/tensiondoubler RUN_NAME="CI run at 32b263c"
+datasheet:
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || { echo "give RUN=folder of the sign-off run and RUN_NAME"; exit 1; }
+	$(PYTHON) -m tensiondoubler.datasheet_table $(RUN) --name "$(RUN_NAME)"
+
+# the start-up plot from a ramp run folder, for example
+# make ramp-plot RAMP_RUN=build/signoff/tensiondoubler/spec/ramp/ss_cold_vdd_1.2 CORNER=ss_cold
+ramp-plot:
+	@test -n "$(RAMP_RUN)" || { echo "give RAMP_RUN=folder holding ramp.txt"; exit 1; }
+	$(PYTHON) -m tensiondoubler.plot_ramp $(RAMP_RUN) doc/plots/ramp_$(CORNER).png --corner $(CORNER) \
+		--source "schematic with the core extracted"
 
 tables:
 	$(PYTHON) tensiondoubler/tables.py
