@@ -11,7 +11,7 @@ CORNER ?= tt
 # every configuration in signoff/ but the locked files it includes
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extracted plots tables sim block check test signoff clean sweeps sweep-runs datasheet ramp-plot
+.PHONY: all build layout extracted plots tables sim block check test signoff clean sweeps sweep-points sweep-models datasheet ramp-plot
 
 all: build
 	@for bench in $(BENCHES); do \
@@ -76,14 +76,19 @@ LO_LOADS = 300u 30u 100u
 HI_CLOCKS = 25n
 SLOW_CLOCKS = 100n
 MODEL_CORNERS = tt ss_hot ss_cold ff_cold
-SWEEP_RUNS = $(HI_LOADS:%=$(SWEEPS)/hi_load_%.log) $(LO_LOADS:%=$(SWEEPS)/lo_load_%.log) \
-	$(HI_CLOCKS:%=$(SWEEPS)/hi_clock_%.log) $(SLOW_CLOCKS:%=$(SWEEPS)/hi_slow_%.log) \
-	$(MODEL_CORNERS:%=$(SWEEPS)/model_%.log)
+SWEEP_POINTS = $(HI_LOADS:%=$(SWEEPS)/hi_load_%.log) $(LO_LOADS:%=$(SWEEPS)/lo_load_%.log) \
+	$(HI_CLOCKS:%=$(SWEEPS)/hi_clock_%.log) $(SLOW_CLOCKS:%=$(SWEEPS)/hi_slow_%.log)
+SWEEP_MODELS = $(MODEL_CORNERS:%=$(SWEEPS)/model_%.log)
 
-sweeps: sweep-runs
+# the model bench runs three workers of its own, so its corners run one at a time
+sweeps:
+	$(MAKE) sweep-points
+	$(MAKE) -j1 sweep-models
 	$(PYTHON) -m tensiondoubler.sweeps --runs $(SWEEPS) --vdd $(SWEEP_VDD) --record doc/sweeps.rst --plots doc/plots
 
-sweep-runs: $(SWEEP_RUNS)
+sweep-points: $(SWEEP_POINTS)
+
+sweep-models: $(SWEEP_MODELS)
 
 $(SWEEPS)/hi_load_%.log: | build
 	mkdir -p $(SWEEPS)
@@ -112,7 +117,7 @@ $(SWEEPS)/lo_load_%.log: | build
 
 $(SWEEPS)/model_%.log: $(wildcard tensiondoubler/model.py) | build
 	mkdir -p $(SWEEPS)
-	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(SWEEPS)/model_$* > $@.part 2>&1
+	-$(SIGNOFF) sim $(CONFIG) model --corner $* --at vdd=$(SWEEP_VDD) --out $(SWEEPS)/model_$* > $@.part 2>&1
 	mv $@.part $@
 
 # the datasheet's electrical characteristics and area line from a sign-off run, for example

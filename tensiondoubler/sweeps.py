@@ -8,12 +8,14 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 
 import numpy as np
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import NullFormatter, ScalarFormatter  # noqa: E402
 
 from tensiondoubler import measure  # noqa: E402
 from tensiondoubler.decks import RunError, tran_stop  # noqa: E402
@@ -22,7 +24,8 @@ from tensiondoubler.plots import save_small  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 STYLES = {"tt": "-", "ss_hot": "--", "ss_cold": ":", "ff_cold": "-."}
 LOADS = np.logspace(math.log10(10e-6), math.log10(2e-3), 61)
-CLOCKS = np.logspace(math.log10(2e6), math.log10(200e6), 61)
+CLOCKS = np.logspace(math.log10(2e6), math.log10(100e6), 61)
+CLOCK_TICKS = [2, 5, 10, 20, 50, 100]
 SPECTRUM_LOAD = 1e-3
 HARMONICS = 10
 LOAD_TOLERANCE = 0.02
@@ -182,33 +185,52 @@ def load_model():
     return model
 
 
-def read_parameters(model, runs):
-    """{corner: Parameters} from the model bench's runs, and {corner: reason} for those missing."""
+def read_parameters(model, runs, vin):
+    """{corner: Parameters} taken at VIN from the model bench's runs, and {corner: reason} for those missing."""
+    failures = (OSError, ValueError, KeyError, TypeError, getattr(model, "ModelError", ValueError))
     found, missing = {}, {}
     for corner in CORNERS:
         paths = sorted(glob.glob(os.path.join(runs, f"model_{corner}", "**", "model_params.json"), recursive=True))
-        if len(paths) != 1:
-            reason = failure_line(os.path.join(runs, f"model_{corner}.log"))
-            missing[corner] = f"{len(paths)} model_params.json under {runs}/model_{corner}" + f" ({reason})" * bool(reason)
+        chosen, reasons = [], []
+        for path in paths:
+            try:
+                parameters = model.Parameters.from_json(path)
+            except failures as error:
+                reasons.append(f"{path}: {error}")
+                continue
+            supply = getattr(parameters, "vdd_v", vin)
+            if abs(supply - vin) < 1e-6:
+                chosen.append(parameters)
+            else:
+                reasons.append(f"{path} holds VIN {supply:g} V")
+        if len(chosen) == 1:
+            found[corner] = chosen[0]
             continue
-        try:
-            found[corner] = model.Parameters.from_json(paths[0])
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            missing[corner] = f"{paths[0]}: {error}"
+        log = failure_line(os.path.join(runs, f"model_{corner}.log"))
+        reasons += [log] if log else []
+        missing[corner] = (f"{len(chosen)} parameter files at VIN {vin:g} V under {runs}/model_{corner}"
+                           + (f" ({'; '.join(reasons)})" if reasons else ""))
     return found, missing
 
 
+def evaluated(model, parameters, vin, load, range_high=True, f_clk=None):
+    """The model's figures, or None where it refuses the point (a clock whose dead times fill the period)."""
+    try:
+        return model.evaluate(parameters, vin, float(load), range_high=range_high, f_clk=f_clk)
+    except getattr(model, "ModelError", ValueError):
+        return None
+
+
 def model_figure(model, parameters, point):
-    result = model.evaluate(parameters, point.vin, point.load_a, range_high=point.range_high, f_clk=point.f_clk)
+    result = evaluated(model, parameters, point.vin, point.load_a, point.range_high, point.f_clk)
+    if result is None:
+        return {}
     return {name: float(result[name]) for name in ("vout_v", "ripple_mv", "eff_pct", "rout_ohm")}
 
 
 def curve(model, parameters, vin, range_high, name):
-    values = []
-    for load in LOADS:
-        result = model.evaluate(parameters, vin, float(load), range_high=range_high)
-        values.append(float(result[name]))
-    return np.array(values)
+    results = [evaluated(model, parameters, vin, load, range_high) for load in LOADS]
+    return np.array([math.nan if result is None else float(result[name]) for result in results])
 
 
 # plots
@@ -235,6 +257,7 @@ def plot_load(model, parameters, points, vin, path):
                        label=f"{label}, transistors tt")
             lower.plot(loads, [point.figures["eff_pct"] for point in chosen], "o", color=colour)
     upper.axhline(1.90, color="black", linewidth=0.6)
+    upper.annotate("1.90 V", (LOADS[0] * 1e3, 1.90), xytext=(2, 3), textcoords="offset points", fontsize=8)
     upper.set_ylim(1.5, 2 * vin + 0.05)
     upper.set_ylabel("VOUT (V)")
     upper.set_title(f"Output and efficiency against load, VIN {vin:g} V, CLK 20 MHz", fontsize=11)
@@ -251,14 +274,18 @@ def plot_load(model, parameters, points, vin, path):
 def plot_impedance(model, parameters, points, vin, path):
     figure, axes = plt.subplots(figsize=(7, 4.4))
     for corner, values in parameters.items():
-        results = [model.evaluate(values, vin, SPECTRUM_LOAD, range_high=True, f_clk=float(f)) for f in CLOCKS]
-        axes.plot(CLOCKS / 1e6, [float(result["rout_ohm"]) for result in results], color="tab:red",
-                  linestyle=STYLES[corner], linewidth=1.4 if corner == "tt" else 0.8, label=f"model {corner}")
+        results = [evaluated(model, values, vin, SPECTRUM_LOAD, True, float(f)) for f in CLOCKS]
+
+        def trace(name):
+            return [math.nan if result is None else float(result[name]) for result in results]
+
+        axes.plot(CLOCKS / 1e6, trace("rout_ohm"), color="tab:red", linestyle=STYLES[corner],
+                  linewidth=1.4 if corner == "tt" else 0.8, label=f"model {corner}")
         if corner == "tt":
-            axes.plot(CLOCKS / 1e6, [float(result["rssl_ohm"]) for result in results], color="gray",
-                      linestyle="--", linewidth=0.8, label="slow-switching limit, tt")
-            axes.plot(CLOCKS / 1e6, [float(result["rfsl_ohm"]) for result in results], color="gray",
-                      linestyle=":", linewidth=0.8, label="fast-switching limit, tt")
+            axes.plot(CLOCKS / 1e6, trace("rssl_ohm"), color="gray", linestyle="--", linewidth=0.8,
+                      label="slow-switching limit, tt")
+            axes.plot(CLOCKS / 1e6, trace("rfsl_ohm"), color="gray", linestyle=":", linewidth=0.8,
+                      label="fast-switching limit, tt")
     chosen = [point for point in points if point.range_high and not point.failure
               and abs(point.load_a - SPECTRUM_LOAD) < 1e-9]
     if chosen:
@@ -266,6 +293,9 @@ def plot_impedance(model, parameters, points, vin, path):
                   color="tab:red", label="transistors tt")
     axes.set_xscale("log")
     axes.set_yscale("log")
+    axes.set_xticks(CLOCK_TICKS)
+    axes.xaxis.set_major_formatter(ScalarFormatter())
+    axes.xaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("CLK frequency (MHz), RANGE high")
     axes.set_ylabel("output impedance (ohm)")
     axes.set_title(f"Output impedance at 1 mA, VIN {vin:g} V", fontsize=11)
@@ -305,9 +335,9 @@ def commit():
 
 def table(header, rows):
     widths = [max(len(str(row[index])) for row in [header, *rows]) for index in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     return lines + [rule, ""]
 
 
@@ -368,8 +398,12 @@ def record(path, points, parameters, missing, modelled, spectrum_rows, runs, vin
         lines += [f".. image:: plots/{os.path.basename(name)}", ""]
     if parameters:
         lines += [f"Model corners drawn: {', '.join(parameters)}.", ""]
+    wrapped = []
+    for line in lines:
+        plain = not line.startswith(("=", "..", "-", " ")) and "  " not in line
+        wrapped += textwrap.wrap(line, 115, break_on_hyphens=False) if plain and len(line) > 115 else [line]
     with open(path, "w") as handle:
-        handle.write("\n".join(lines))
+        handle.write("\n".join(wrapped))
 
 
 def main(argv=None):
@@ -387,7 +421,7 @@ def main(argv=None):
         return 1
     try:
         model = load_model()
-        parameters, missing = read_parameters(model, args.runs)
+        parameters, missing = read_parameters(model, args.runs, args.vdd)
     except ImportError as error:
         model, parameters, missing = None, {}, {corner: f"the model does not import ({error})" for corner in CORNERS}
 

@@ -158,3 +158,18 @@ def test_missing_runs_folder_fails(tmp_path):
                         "--plots", str(tmp_path)]) == 1
     assert not (tmp_path / "r.rst").exists()
     assert math.isnan(sweeps.Point("p", "hi_load", "", "", True).vin)
+
+
+def test_parameters_are_taken_at_the_sweep_supply(tmp_path):
+    runs = str(tmp_path)
+    for supply in ("1.08", "1.2"):
+        folder = os.path.join(runs, "model_tt", "spec", "model", f"tt_vdd_{supply}")
+        os.makedirs(folder)
+        with open(os.path.join(folder, "model_params.json"), "w") as handle:
+            handle.write(supply)
+    model = types.SimpleNamespace(Parameters=types.SimpleNamespace(
+        from_json=lambda path: types.SimpleNamespace(vdd_v=float(open(path).read()))))
+    found, missing = sweeps.read_parameters(model, runs, 1.08)
+    assert found["tt"].vdd_v == 1.08 and set(missing) == {"ss_hot", "ss_cold", "ff_cold"}
+    found, missing = sweeps.read_parameters(model, runs, 1.32)
+    assert "tt" not in found and "holds VIN 1.2 V" in missing["tt"] and "holds VIN 1.08 V" in missing["tt"]
