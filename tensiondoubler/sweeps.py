@@ -121,7 +121,7 @@ def point_figures(waves, point):
     vout = measure.vout_v(waves, period, count)
     return {"vout_v": vout, "ripple_mv": measure.ripple_mv(waves, period, count),
             "eff_pct": measure.eff_pct(waves, period, count), "iin_ua": measure.iin_ua(waves, period, count),
-            "rout_ohm": (2 * vin - vout) / load, "well_margin_v": measure.well_margin_v(waves)}
+            "drop_ohm": (2 * vin - vout) / load, "well_margin_v": measure.well_margin_v(waves)}
 
 
 def failure_line(log):
@@ -225,7 +225,21 @@ def model_figure(model, parameters, point):
     result = evaluated(model, parameters, point.vin, point.load_a, point.range_high, point.f_clk)
     if result is None:
         return {}
-    return {name: float(result[name]) for name in ("vout_v", "ripple_mv", "eff_pct", "rout_ohm")}
+    figures = {name: float(result[name]) for name in ("vout_v", "ripple_mv", "eff_pct", "rout_ohm")}
+    figures["drop_ohm"] = (2 * point.vin - figures["vout_v"]) / point.load_a
+    return figures
+
+
+def load_slope(points):
+    """(CLK frequency, ohm, lightest, heaviest): the fall of VOUT over the rise of load between the lightest and
+    heaviest RANGE high runs at the 20 MHz clock, or None with fewer than two."""
+    chosen = sorted((point for point in points if point.kind == "hi_load" and not point.failure
+                     and abs(point.clock_s - 50e-9) < 1e-15), key=lambda point: point.load_a)
+    if len(chosen) < 2 or chosen[-1].load_a <= chosen[0].load_a:
+        return None
+    light, heavy = chosen[0], chosen[-1]
+    slope = (light.figures["vout_v"] - heavy.figures["vout_v"]) / (heavy.load_a - light.load_a)
+    return light.f_clk, slope, light, heavy
 
 
 def curve(model, parameters, vin, range_high, name):
@@ -282,6 +296,9 @@ def plot_impedance(model, parameters, points, vin, path):
         axes.plot(CLOCKS / 1e6, trace("rout_ohm"), color="tab:red", linestyle=STYLES[corner],
                   linewidth=1.4 if corner == "tt" else 0.8, label=f"model {corner}")
         if corner == "tt":
+            drop = [(2 * vin - value) / SPECTRUM_LOAD for value in trace("vout_v")]
+            axes.plot(CLOCKS / 1e6, drop, color="tab:purple", linewidth=0.8,
+                      label="model tt, (2 VIN - VOUT) / load")
             axes.plot(CLOCKS / 1e6, trace("rssl_ohm"), color="gray", linestyle="--", linewidth=0.8,
                       label="slow-switching limit, tt")
             axes.plot(CLOCKS / 1e6, trace("rfsl_ohm"), color="gray", linestyle=":", linewidth=0.8,
@@ -289,8 +306,13 @@ def plot_impedance(model, parameters, points, vin, path):
     chosen = [point for point in points if point.range_high and not point.failure
               and abs(point.load_a - SPECTRUM_LOAD) < 1e-9]
     if chosen:
-        axes.plot([point.f_clk / 1e6 for point in chosen], [point.figures["rout_ohm"] for point in chosen], "o",
-                  color="tab:red", label="transistors tt")
+        axes.plot([point.f_clk / 1e6 for point in chosen], [point.figures["drop_ohm"] for point in chosen], "o",
+                  color="tab:purple", label="transistors tt, (2 VIN - VOUT) / load")
+    slope = load_slope(points)
+    if slope:
+        frequency, ohm, light, heavy = slope
+        axes.plot([frequency / 1e6], [ohm], "s", color="tab:red",
+                  label=f"transistors tt, slope from {scaled(light.load_a, 'A')} to {scaled(heavy.load_a, 'A')}")
     axes.set_xscale("log")
     axes.set_yscale("log")
     axes.set_xticks(CLOCK_TICKS)
@@ -369,16 +391,27 @@ def record(path, points, parameters, missing, modelled, spectrum_rows, runs, vin
                      scaled(point.f_clk, "Hz"), figure_text(point.figures["vout_v"], 4),
                      figure_text(model.get("vout_v"), 4), figure_text(point.figures["eff_pct"], 1),
                      figure_text(model.get("eff_pct"), 1), figure_text(point.figures["ripple_mv"], 1),
-                     figure_text(model.get("ripple_mv"), 1), figure_text(point.figures["rout_ohm"], 1),
-                     figure_text(model.get("rout_ohm"), 1), figure_text(point.figures["well_margin_v"], 3)])
+                     figure_text(model.get("ripple_mv"), 1), figure_text(point.figures["drop_ohm"], 1),
+                     figure_text(model.get("drop_ohm"), 1), figure_text(model.get("rout_ohm"), 1),
+                     figure_text(point.figures["well_margin_v"], 3)])
     if rows:
         lines += table(["Run", "RANGE", "Load", "CLK", "VOUT (V)", "model", "Eff. (%)", "model", "Ripple (mV)",
-                        "model", "Rout (ohm)", "model", "Well (V)"], rows)
+                        "model", "Drop (ohm)", "model", "Model Rout (ohm)", "Well (V)"], rows)
     else:
         lines += ["No transistor point gave figures.", ""]
     lines += ["VOUT, ripple and efficiency are taken over the last 500 ns (RANGE high) or the last two pump periods "
-              "(RANGE low), which the settled rule of the benches must accept. The output impedance is twice the "
-              "mean VIN at the pin less VOUT, over the load current. The well margin covers the whole run.", ""]
+              "(RANGE low), which the settled rule of the benches must accept. The drop is twice the mean VIN at the "
+              "pin less VOUT, over the load current. It counts the loss of the no-load output to the top-plate "
+              "parasitics and the current that the level shifters draw from VOUT, so it stands above the model's "
+              "output impedance, which leaves both out. The well margin covers the whole run.", ""]
+    slope = load_slope(points)
+    if slope:
+        frequency, ohm, light, heavy = slope
+        model_rout = modelled.get(heavy.name, {}).get("rout_ohm")
+        lines += [f"Between {light.name} and {heavy.name} at {scaled(frequency, 'Hz')} VOUT falls by "
+                  f"{(light.figures['vout_v'] - heavy.figures['vout_v']) * 1e3:.1f} mV, an incremental output "
+                  f"impedance of {ohm:.1f} ohm" + (f", against the model's {model_rout:.1f} ohm." if model_rout
+                                                   else "."), ""]
 
     lines += ["Failures", "--------", ""]
     failures = [f"- {point.name}: {point.failure}" for point in points if point.failure]
@@ -388,7 +421,9 @@ def record(path, points, parameters, missing, modelled, spectrum_rows, runs, vin
     lines += ["Ripple spectrum", "---------------", ""]
     if spectrum_rows:
         lines += ["Peak amplitude of each harmonic of the pump frequency, at 1 mA, RANGE high, tt. The transistor "
-                  "lines come from the settled VOUT window of the 1 mA run (hi_load_1m), whole periods, no taper.", ""]
+                  "lines come from the settled VOUT window of the 1 mA run (hi_load_1m), whole periods, no taper. The model "
+                  "takes both phases as equal, so it gives no line at the odd multiples of the clock, where the "
+                  "transistor lines come from the difference between the phases.", ""]
         lines += table(["Harmonic", "Frequency", "Transistors (mV)", "Model (mV)"], spectrum_rows)
     else:
         lines += ["No spectrum: the 1 mA run or the model gave none.", ""]

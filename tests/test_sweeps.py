@@ -85,7 +85,7 @@ def test_point_at_one_milliamp(tmp_path):
     assert point.range_high and point.vin == 1.08 and point.load_a == pytest.approx(1e-3)
     assert point.figures["vout_v"] == pytest.approx(1.99, abs=1e-4)
     assert point.figures["eff_pct"] == pytest.approx(100 * 1.99 / (1.08 * 2.1), rel=1e-3)
-    assert point.figures["rout_ohm"] == pytest.approx(170.0, rel=1e-3)
+    assert point.figures["drop_ohm"] == pytest.approx(170.0, rel=1e-3)
     assert point.figures["well_margin_v"] == pytest.approx(0.05)
     assert point.spectrum[0][1] == pytest.approx(5.0, rel=1e-3)
     assert point.spectrum[1][1] == pytest.approx(10.0, rel=1e-3)
@@ -97,7 +97,7 @@ def test_low_range_point_uses_the_divided_clock(tmp_path):
     point = sweeps.read_point(runs, "lo_load_100u.log")
     assert point.failure == ""
     assert not point.range_high and point.f_clk == pytest.approx(20e6)
-    assert point.figures["rout_ohm"] == pytest.approx(1700.0, rel=1e-3)
+    assert point.figures["drop_ohm"] == pytest.approx(1700.0, rel=1e-3)
     assert point.spectrum == []
 
 
@@ -173,3 +173,18 @@ def test_parameters_are_taken_at_the_sweep_supply(tmp_path):
     assert found["tt"].vdd_v == 1.08 and set(missing) == {"ss_hot", "ss_cold", "ff_cold"}
     found, missing = sweeps.read_parameters(model, runs, 1.32)
     assert "tt" not in found and "holds VIN 1.2 V" in missing["tt"] and "holds VIN 1.08 V" in missing["tt"]
+
+
+def test_load_slope_takes_the_lightest_and_heaviest_runs_in_either_order():
+    def point(name, load, vout, kind="hi_load", clock=50e-9):
+        return sweeps.Point(name, kind, "", "", True, vin=1.08, load_a=load, clock_s=clock, figures={"vout_v": vout})
+
+    light, middle, heavy = point("a", 200e-6, 2.10), point("b", 1e-3, 1.99), point("c", 2e-3, 1.83)
+    other = point("d", 2e-3, 1.5, kind="hi_clock", clock=25e-9)
+    for points in ([light, middle, heavy, other], [other, heavy, middle, light]):
+        frequency, ohm, first, last = sweeps.load_slope(points)
+        assert frequency == pytest.approx(20e6) and ohm == pytest.approx(0.27 / 1.8e-3)
+        assert (first.name, last.name) == ("a", "c")
+    failed = point("e", 3e-3, 1.0)
+    failed.failure = "stopped"
+    assert sweeps.load_slope([light, failed]) is None
