@@ -130,7 +130,7 @@ datasheet:
 # make ramp-plot RAMP_RUN=build/signoff/tensiondoubler/spec/ramp/ss_cold_vdd_1.2 CORNER=ss_cold
 ramp-plot:
 	@test -n "$(RAMP_RUN)" || { echo "give RAMP_RUN=folder holding ramp.txt"; exit 1; }
-	$(PYTHON) -m tensiondoubler.plot_ramp $(RAMP_RUN) doc/plots/ramp_$(CORNER).png --corner $(CORNER) \
+	$(PYTHON) -m tensiondoubler.plot_ramp $(RAMP_RUN) doc/plots/startup_$(CORNER).png --corner $(CORNER) \
 		--source "schematic with the core extracted"
 
 tables:

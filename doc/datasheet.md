@@ -63,7 +63,14 @@ pair reached 1.656 V at its first lift (hi bench at tt, CI run at e004911), abov
 1 us ramp gave 1.46 to 1.51 V (doc/failures/short_supply_ramp.rst). On a 0.2 us ramp to 1.08 V the pair stayed
 at 1.44 V.
 
-![Start-up ramp with the well margin](plots/ramp_ss_cold.png)
+The plots below show the specification's start-up case, a ramp of VIN from 0 to 1.2 V in 5 us with RANGE high
+and 1 mA drawn, at ss_cold, where the output settles last, and at ff_cold, where the well margin is least. The
+lower panel is NW less the highest terminal of the series PMOS (v1, v2 and VOUT). They are drawn by
+tensiondoubler/plot_ramp.py from the ramp bench of the CI run at 32b263c (`make ramp-plot`).
+
+![Start-up at ss_cold](plots/startup_ss_cold.png)
+
+![Start-up at ff_cold](plots/startup_ff_cold.png)
 
 ### RANGE changes
 
