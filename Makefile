@@ -120,11 +120,16 @@ $(SWEEPS)/model_%.log: $(wildcard tensiondoubler/model.py) | build
 	-$(SIGNOFF) sim $(CONFIG) model --corner $* --at vdd=$(SWEEP_VDD) --out $(SWEEPS)/model_$* > $@.part 2>&1
 	mv $@.part $@
 
-# the datasheet's electrical characteristics and area line from a sign-off run, for example
-# make datasheet RUN=build/signoff/tensiondoubler RUN_NAME="CI run at 32b263c"
+# the datasheet's electrical characteristics and area line from the runs of every configuration in signoff/,
+# the whole circuit's first, for example
+# make datasheet RUNS=/tmp/ci/tensiondoubler/build/signoff RUN_NAME="CI run at 32b263c"
+RUNS ?= $(BUILD)/signoff
+SHEET_CONFIGS = $(filter %/tensiondoubler.toml,$(CONFIGS)) $(filter-out %/tensiondoubler.toml,$(CONFIGS))
+
 datasheet:
-	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || { echo "give RUN=folder of the sign-off run and RUN_NAME"; exit 1; }
-	$(PYTHON) -m tensiondoubler.datasheet_table $(RUN) --name "$(RUN_NAME)"
+	@test -n "$(RUN_NAME)" || { echo "give RUN_NAME, how the datasheet names the runs in RUNS"; exit 1; }
+	$(PYTHON) -m tensiondoubler.datasheet_table $(foreach config,$(SHEET_CONFIGS),$(RUNS)/$(basename $(notdir $(config)))) \
+		$(foreach config,$(SHEET_CONFIGS),--config $(config)) --name "$(RUN_NAME)"
 
 # the start-up plot from a ramp run folder, for example
 # make ramp-plot RAMP_RUN=build/signoff/tensiondoubler/spec/ramp/ss_cold_vdd_1.2 CORNER=ss_cold

@@ -267,24 +267,46 @@ def write_between_markers(path, lines, area=None):
         handle.write(text)
 
 
+def merged(configs, runs):
+    """One table's rows, corners, benches and values from each configuration with its own run."""
+    combined = {"spec": [], "corner": [], "bench": [], "drawn": []}
+    values, texts, verdicts = {}, {}, []
+    for path, folder in zip(configs, runs):
+        config = read_config(path)
+        if not config["spec"] or not config["corner"]:
+            raise TableError(f"{path}: no [[spec]] rows or no [[corner]] entries")
+        names = {row["name"] for row in config["spec"]}
+        if clash := names & {row["name"] for row in combined["spec"]}:
+            raise TableError(f"{path}: rows {', '.join(sorted(clash))} are in an earlier configuration too")
+        combined["spec"] += config["spec"]
+        for key in ("corner", "bench", "drawn"):
+            combined[key] += [name for name in config[key] if name not in combined[key]]
+        values.update(read_values(folder, names))
+        verdict, found = read_report(folder)
+        texts.update(found)
+        name = os.path.splitext(os.path.basename(path))[0]
+        verdicts.append(f"SIGNOFF {verdict} for {name}" if verdict else f"no report for {name}")
+    return combined, values, texts, verdicts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tensiondoubler.datasheet_table")
-    parser.add_argument("run", help="folder of the sign-off run, holding spec/values.csv and report.json")
+    parser.add_argument("runs", nargs="+", help="folder of each configuration's sign-off run, holding "
+                                                "spec/values.csv and report.json, in the order of --config")
     parser.add_argument("--name", required=True, help="how the text names the run, for example 'CI run at 32b263c'")
-    parser.add_argument("--config", default="signoff/tensiondoubler.toml")
+    parser.add_argument("--config", action="append", help="configuration of each run (default: "
+                                                          "signoff/tensiondoubler.toml)")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--netlists", nargs="*", default=None,
                         help="netlists whose MIM area the area line counts (default: blocks/*.spice)")
     parser.add_argument("--top", default="tensiondoubler")
     args = parser.parse_args(argv)
+    configs = args.config or ["signoff/tensiondoubler.toml"]
     try:
-        config = read_config(args.config)
-        if not config["spec"] or not config["corner"]:
-            raise TableError(f"{args.config}: no [[spec]] rows or no [[corner]] entries")
-        values = read_values(args.run, {row["name"] for row in config["spec"]})
-        verdict, texts = read_report(args.run)
-        lines = [f"Generated from the sign-off run {args.name}"
-                 + (f", which ended in SIGNOFF {verdict}" if verdict else ", which left no report") + ".", ""]
+        if len(configs) != len(args.runs):
+            raise TableError(f"{len(args.runs)} runs for {len(configs)} configurations")
+        config, values, texts, verdicts = merged(configs, args.runs)
+        lines = [f"Generated from the sign-off run {args.name}, which ended in {', '.join(verdicts)}.", ""]
         lines += build_table(config, values, texts)
         netlists = args.netlists if args.netlists is not None else sorted(glob.glob("blocks/*.spice"))
         area = area_lines(netlists, args.top.lower()) if netlists else None

@@ -18,10 +18,11 @@ def run(tmp_path):
     return tmp_path
 
 
-def generate(run, *extra):
-    return datasheet_table.main([str(run / "run"), "--name", "case run", "--config", os.path.join(CASE, "config.toml"),
-                                 "--datasheet", str(run / "datasheet.md"), "--netlists",
-                                 os.path.join(CASE, "netlist.spice"), "--top", "top", *extra])
+def generate(run, *extra, runs=(), configs=()):
+    configs = [option for config in [os.path.join(CASE, "config.toml"), *configs] for option in ("--config", config)]
+    return datasheet_table.main([str(run / "run"), *runs, "--name", "case run", *configs, "--datasheet",
+                                 str(run / "datasheet.md"), "--netlists", os.path.join(CASE, "netlist.spice"),
+                                 "--top", "top", *extra])
 
 
 def table_rows(path):
@@ -35,7 +36,7 @@ def test_known_run_fills_every_row(run):
     assert generate(run) == 0
     text = (run / "datasheet.md").read_text()
     assert "stale" not in text and "Text after the table.\n" in text
-    assert "Generated from the sign-off run case run, which ended in SIGNOFF FAIL." in text
+    assert "Generated from the sign-off run case run, which ended in SIGNOFF FAIL for config." in text
     rows = table_rows(run / "datasheet.md")
     assert rows[("vout_hi", "Output at 1 mA", "VIN 1.08 V")][3:] == ["1.9 V min", "1.987", "1.885 missed",
                                                                      "schematic, core extracted"]
@@ -101,7 +102,7 @@ def test_garbled_report_fails(run, capsys):
 def test_run_without_report_says_so(run):
     os.remove(run / "run" / "report.json")
     assert generate(run) == 0
-    assert "which left no report" in (run / "datasheet.md").read_text()
+    assert "which ended in no report for config." in (run / "datasheet.md").read_text()
 
 
 def test_markers_missing_or_doubled_fail(run, capsys):
@@ -141,3 +142,23 @@ def test_area_line_names_the_recommended_total(run, capsys):
     path.write_text(path.read_text().replace(datasheet_table.AREA_END, ""))
     assert generate(run) == 1
     assert "end of area" in capsys.readouterr().err
+
+
+def test_block_runs_join_the_table(run, tmp_path):
+    block = tmp_path / "block"
+    (block / "spec").mkdir(parents=True)
+    (block / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nswitch_ron,tt,13.3,ohm,layout\n"
+                                               "switch_ron,ss_cold,15.6,ohm,layout\n")
+    (tmp_path / "block.toml").write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ss_cold"\n\n[[bench]]\n'
+                                         'name = "switches_row"\n\n[[spec]]\nname = "switch_ron"\n'
+                                         'figure = "switches_row.ron_ohm"\nmax = 22\nunit = "ohm"\n')
+    assert generate(run, runs=[str(block)], configs=[str(tmp_path / "block.toml")]) == 0
+    rows = table_rows(run / "datasheet.md")
+    assert rows[("switch_ron", "switch_ron", "")][3:] == ["22 ohm max", "13.3", "15.6", "extracted layout"]
+    assert "SIGNOFF FAIL for config, no report for block." in (run / "datasheet.md").read_text()
+    assert generate(run, runs=[str(block)]) == 1
+
+
+def test_a_row_in_two_configurations_fails(run, capsys):
+    assert generate(run, runs=[str(run / "run")], configs=[os.path.join(CASE, "config.toml")]) == 1
+    assert "earlier configuration" in capsys.readouterr().err
