@@ -73,10 +73,12 @@ SWEEP_CONFIG = benches/sweeps/sweeps.toml
 SWEEP_VDD = 1.08
 HI_LOADS = 2m 200u 1m
 LO_LOADS = 300u 30u 100u
+LO_LONG_LOADS = 300u
 HI_CLOCKS = 25n
 SLOW_CLOCKS = 100n
 MODEL_CORNERS = tt ss_hot ss_cold ff_cold
 SWEEP_POINTS = $(HI_LOADS:%=$(SWEEPS)/hi_load_%.log) $(LO_LOADS:%=$(SWEEPS)/lo_load_%.log) \
+	$(LO_LONG_LOADS:%=$(SWEEPS)/lo_long_%.log) \
 	$(HI_CLOCKS:%=$(SWEEPS)/hi_clock_%.log) $(SLOW_CLOCKS:%=$(SWEEPS)/hi_slow_%.log)
 SWEEP_MODELS = $(MODEL_CORNERS:%=$(SWEEPS)/model_%.log)
 
@@ -113,6 +115,12 @@ $(SWEEPS)/lo_load_%.log: | build
 	mkdir -p $(SWEEPS)
 	-$(SIGNOFF) sim $(CONFIG) lo --corner tt --at vdd=$(SWEEP_VDD) --at iload=$* \
 		--out $(SWEEPS)/lo_load_$* > $@.part 2>&1
+	mv $@.part $@
+
+$(SWEEPS)/lo_long_%.log: | build
+	mkdir -p $(SWEEPS)
+	-$(SIGNOFF) sim $(SWEEP_CONFIG) lo_long --corner tt --at vdd=$(SWEEP_VDD) --at iload=$* \
+		--out $(SWEEPS)/lo_long_$* > $@.part 2>&1
 	mv $@.part $@
 
 $(SWEEPS)/model_%.log: $(wildcard tensiondoubler/model.py) | build

@@ -32,8 +32,9 @@ LOAD_TOLERANCE = 0.02
 
 # point kind: signoff bench, waveform file, RANGE high
 KINDS = {"hi_load": ("hi_load", "hi_load.txt", True), "hi_clock": ("hi_load", "hi_load.txt", True),
-         "hi_slow": ("hi_slow", "hi_slow.txt", True), "lo_load": ("lo", "lo.txt", False)}
-LOG = re.compile(r"^(hi_load|hi_clock|hi_slow|lo_load)_([0-9.]+[a-z]?)\.log$")
+         "hi_slow": ("hi_slow", "hi_slow.txt", True), "lo_load": ("lo", "lo.txt", False),
+         "lo_long": ("lo_long", "lo_long.txt", False)}
+LOG = re.compile(r"^(hi_load|hi_clock|hi_slow|lo_load|lo_long)_([0-9.]+[a-z]?)\.log$")
 
 # measured window: 500 ns in RANGE high, two pump periods (1 us) in RANGE low, as the hi and lo benches take them
 WINDOW_HIGH = 500e-9
@@ -263,7 +264,8 @@ def plot_load(model, parameters, points, vin, path):
             title = f"{label}, model {corner}"
             upper.plot(LOADS * 1e3, curve(model, values, vin, range_high, "vout_v"), label=title, **style)
             lower.plot(LOADS * 1e3, curve(model, values, vin, range_high, "eff_pct"), **style)
-        chosen = [point for point in points if point.kind in ("hi_load", "lo_load") and point.range_high == range_high
+        chosen = [point for point in points if point.kind in ("hi_load", "lo_load", "lo_long")
+                  and point.range_high == range_high
                   and not point.failure and abs(point.clock_s - 50e-9) < 1e-15]
         if chosen:
             loads = [point.load_a * 1e3 for point in chosen]
