@@ -19,7 +19,8 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 DIGITS = {"V": 3, "mV": 1, "%": 1, "ns": 2, "us": 2, "uA": 1, "ohm": 1}
 
 # benches that simulate no netlist of the circuit
-SOURCES = {"model": "model against transistors", "logic": "logic in Icarus", "flow": "routed logic"}
+SOURCES = {"model": "model against transistors", "logic": "logic in Icarus", "flow": "routed logic",
+           "logic_cells": "logic as kit-cell transistors"}
 
 
 class TableError(Exception):
@@ -150,20 +151,45 @@ def source_text(row, netlists, drawn):
     return "transistors"
 
 
-def build_table(config, values, report_texts):
+def read_pending(path):
+    """{key: reason} of a pending list, or {} where there is none."""
+    if not path or not os.path.isfile(path):
+        return {}
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split(None, 1)
+            if words and not words[0].startswith("#"):
+                found[words[0]] = words[1].strip() if len(words) > 1 else ""
+    return found
+
+
+def missing_reason(row, config, report_texts, pending):
+    """Why a row has no figure: its bench is not built, it is pending, or the run's own words."""
+    bench = row["figure"].split(".")[0]
+    if bench not in config["bench"]:
+        return f"not yet measured: the {bench} bench is not built"
+    listed = [reason for key, reason in pending.items() if key.endswith(f":spec:{row['name']}")]
+    if listed:
+        return f"not yet measured: {listed[0]}"
+    words = report_texts.get(row["name"]) or "no value in this run"
+    return "no value in this run: " + words.split("; see ")[0]
+
+
+def cell_text(text):
+    return text.replace("|", "\\|")
+
+
+def build_table(config, values, report_texts, pending=None):
     corners = config["corner"]
     lines = ["| Row | Parameter | Conditions | Limit | " + " | ".join(corners) + " | Source |",
              "| --- | --- | --- | --- | " + " | ".join("---" for _ in corners) + " | --- |"]
     for row in config["spec"]:
         name = row["name"]
-        bench = row["figure"].split(".")[0]
         measured = sorted({conditions for (other, _, conditions) in values if other == name})
-        about = row.get("about", name).replace("|", "/")
+        about = cell_text(row.get("about", name))
         if not measured:
-            if bench not in config["bench"]:
-                reason = f"not yet measured: the {bench} bench is not built"
-            else:
-                reason = "not yet measured: " + (report_texts.get(name) or "no value in this run").replace("|", "/")
+            reason = cell_text(missing_reason(row, config, report_texts, pending or {}))
             lines.append(f"| {name} | {about} | | {limit_text(row)} | " + " | ".join("" for _ in corners)
                          + f" | {reason} |")
             continue
@@ -300,6 +326,7 @@ def main(argv=None):
     parser.add_argument("--netlists", nargs="*", default=None,
                         help="netlists whose MIM area the area line counts (default: blocks/*.spice)")
     parser.add_argument("--top", default="tensiondoubler")
+    parser.add_argument("--pending", default="signoff/pending", help="pending list whose reasons name rows not run")
     args = parser.parse_args(argv)
     configs = args.config or ["signoff/tensiondoubler.toml"]
     try:
@@ -307,7 +334,7 @@ def main(argv=None):
             raise TableError(f"{len(args.runs)} runs for {len(configs)} configurations")
         config, values, texts, verdicts = merged(configs, args.runs)
         lines = [f"Generated from the sign-off run {args.name}, which ended in {', '.join(verdicts)}.", ""]
-        lines += build_table(config, values, texts)
+        lines += build_table(config, values, texts, read_pending(args.pending))
         netlists = args.netlists if args.netlists is not None else sorted(glob.glob("blocks/*.spice"))
         area = area_lines(netlists, args.top.lower()) if netlists else None
         write_between_markers(args.datasheet, lines, area)

@@ -22,7 +22,7 @@ def generate(run, *extra, runs=(), configs=()):
     configs = [option for config in [os.path.join(CASE, "config.toml"), *configs] for option in ("--config", config)]
     return datasheet_table.main([str(run / "run"), *runs, "--name", "case run", *configs, "--datasheet",
                                  str(run / "datasheet.md"), "--netlists", os.path.join(CASE, "netlist.spice"),
-                                 "--top", "top", *extra])
+                                 "--top", "top", "--pending", os.path.join(CASE, "pending"), *extra])
 
 
 def table_rows(path):
@@ -43,7 +43,7 @@ def test_known_run_fills_every_row(run):
     assert rows[("ripple_hi", "Ripple at 1 mA", "VIN 1.32 V")][4:6] == ["29.0", "34.9"]
     assert rows[("gap", "Gap, mean less three sigma", "")][4:6] == ["1.17", "1.60"]
     assert rows[("iq_idle", "No-load input current", "")][-1] == \
-        "not yet measured: 1 of 1 runs gave no value: at tt, ngspice stopped"
+        "no value in this run: 1 of 1 runs gave no value: at tt, ngspice stopped"
     assert rows[("model_agreement", "Model against transistors", "")][-1] == \
         "not yet measured: the model bench is not built"
     assert rows[("eff_typical", "Efficiency at typical", "VIN 1.2 V")][3:6] == ["75 % min (stretch)", "72.9 missed", ""]
@@ -162,3 +162,16 @@ def test_block_runs_join_the_table(run, tmp_path):
 def test_a_row_in_two_configurations_fails(run, capsys):
     assert generate(run, runs=[str(run / "run")], configs=[os.path.join(CASE, "config.toml")]) == 1
     assert "earlier configuration" in capsys.readouterr().err
+
+
+def test_a_pending_row_gives_its_reason(run):
+    pending = run / "pending"
+    pending.write_text("config:spec:vout_hi     not this row\nconfig:spec:iq_idle     the idle deck is being mended\n")
+    assert generate(run, "--pending", str(pending)) == 0
+    rows = table_rows(run / "datasheet.md")
+    assert rows[("iq_idle", "No-load input current", "")][-1] == "not yet measured: the idle deck is being mended"
+    assert rows[("vout_hi", "Output at 1 mA", "VIN 1.08 V")][4] == "1.987"
+
+
+def test_bars_in_a_cell_are_escaped():
+    assert datasheet_table.cell_text("largest |VGS|") == "largest \\|VGS\\|"
