@@ -282,6 +282,7 @@ def plot_load(model, parameters, points, vin, path):
     lower.set_ylabel("efficiency (%)")
     lower.set_xlabel("load (mA)")
     lower.set_xscale("log")
+    lower.set_xlim(LOADS[0] * 1e3, LOADS[-1] * 1e3)
     for axes in (upper, lower):
         axes.grid(True, which="both", linewidth=0.3)
     finish(figure, path)
@@ -317,9 +318,12 @@ def plot_impedance(model, parameters, points, vin, path):
                   label=f"transistors tt, slope from {scaled(light.load_a, 'A')} to {scaled(heavy.load_a, 'A')}")
     axes.set_xscale("log")
     axes.set_yscale("log")
+    axes.set_xlim(CLOCKS[0] / 1e6, CLOCKS[-1] / 1e6)
+    axes.set_ylim(30, 3000)
     axes.set_xticks(CLOCK_TICKS)
-    axes.xaxis.set_major_formatter(ScalarFormatter())
-    axes.xaxis.set_minor_formatter(NullFormatter())
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_formatter(ScalarFormatter())
+        axis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("CLK frequency (MHz), RANGE high")
     axes.set_ylabel("output impedance (ohm)")
     axes.set_title(f"Output impedance at 1 mA, VIN {vin:g} V", fontsize=11)
