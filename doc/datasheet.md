@@ -163,7 +163,9 @@ sign-off run of every configuration in signoff/ (`make datasheet RUNS=folder RUN
 The curves below come from the model at each corner, and the points from whole-circuit runs at tt and 1.08 V
 with the core extracted. doc/sweeps.rst names the run of every point, lists the points that failed, and gives
 the model's figure beside each one (`make sweeps`). The efficiency of these points leaves out the logic's own
-current (about 8 uA), because the logic runs in Icarus there without its kit cells beside it.
+current (about 8 uA), because the logic runs in Icarus there without its kit cells beside it. The model and its
+bench are not built yet (pending list), so the plots hold the transistor points alone, and `make sweeps` draws
+the model's curves and the slow- and fast-switching limits once the model bench runs.
 
 ![Output and efficiency against load](plots/sweep_load.png)
 
