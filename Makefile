@@ -4,14 +4,14 @@ IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 BUILD ?= build
 CONFIG ?= signoff/tensiondoubler.toml
-BENCHES ?= hi lo idle ramp range gap logic_cells transients
+BENCHES ?= hi lo idle ramp range gap logic_cells transients brownout
 BENCH ?= hi
 CORNER ?= tt
 
 # every configuration in signoff/ but the locked files it includes
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extracted plots tables sim block check test signoff clean sweeps sweep-points sweep-models datasheet ramp-plot
+.PHONY: all build layout extracted plots tables sim block flow check test signoff clean sweeps sweep-points sweep-models datasheet ramp-plot
 
 all: build
 	@for bench in $(BENCHES); do \
@@ -158,6 +158,10 @@ block: build
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the kit's stock OpenROAD flow on range_ctrl, in build/flow whatever BUILD is
+flow:
+	$(PYTHON) -m tensiondoubler.flow
 
 # signoff exits non-zero on FAIL or ERROR; OPEN (all failures pending) exits zero
 signoff: build
