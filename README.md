@@ -31,6 +31,9 @@ td_por ──rst_n──►          ──q1,q2──────────�
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives the operation, the characteristics table of every row at every corner,
+the model's curves against load and clock frequency with transistor points, the ripple spectrum and the layout.
+
 Every figure below comes from `signoff run` in .ci/run on a clean clone with an empty HOME (8 cores,
 2026-12-25, commit 32b263c), unless it says otherwise. td_switches, td_wellpump and td_lshift were simulated
 from their extracted layouts with the stand-in of Simulation views (pre_layout=1), td_caps, td_driver,
@@ -108,7 +111,7 @@ signoff/pending with their reasons, and `signoff run` prints them.
 | `make plots` | redraws the layout pictures in doc/plots |
 | `make tables` | regenerates the device tables in tables/ from kit sweeps |
 | `make flow` | runs the kit's stock OpenROAD flow on range_ctrl in build/flow and prints its slack and violations |
-| `make sweeps` | runs the model at the four corners and whole-circuit points at tt, and writes doc/sweeps.rst and its plots (outside CI, about an hour of CPU for the points) |
+| `make sweeps` | runs the model at the four corners and whole-circuit points at tt, and writes doc/sweeps.rst and its plots (outside CI, about an hour of CPU for the points); it ends in an error while any point fails, and the record lists that point |
 | `make datasheet RUNS=folder RUN_NAME=name` | writes the datasheet's characteristics table from the named sign-off runs |
 | `make ramp-plot RAMP_RUN=folder CORNER=corner` | draws the start-up plot of the datasheet from a ramp run |
 

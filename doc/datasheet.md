@@ -83,9 +83,9 @@ table below hold the output and the margins through both changes with that timin
 
 The part holds steps of 0.24 V within 1.08 to 1.32 V, both ways and in both ranges, at slews up to 0.24 V in
 20 ns. This is the fastest slew stated in each range. The transients bench steps VIN at that slew and at 0.24 V
-a microsecond, in RANGE high at 1 mA and in RANGE low at no load. The 20 ns step up at 1 mA is the worst case of
-the well rail, which holds with little margin (transients rows of the table). When VIN falls, VOUT keeps its
-charge, and td_clamp holds NW at VOUT whenever NW falls about 25 mV below it.
+a microsecond in RANGE high at 1 mA, and the brownout bench does the same in RANGE low at no load. The 20 ns step
+up at 1 mA is the worst case of the well rail, which holds with little margin (transients rows of the table).
+When VIN falls, VOUT keeps its charge, and td_clamp holds NW at VOUT whenever NW falls about 25 mV below it.
 
 A fall of VIN below the reset's fall-back level (0.57 to 0.73 V) resets the part, which then starts up again
 under load. A dip to 0.8 V with the pump running does not reset it, and VOUT then follows the supply (1.09 V at
@@ -160,12 +160,13 @@ sign-off run of every configuration in signoff/ (`make datasheet RUNS=folder RUN
 
 ## Typical performance
 
-The curves below come from the model at each corner, and the points from whole-circuit runs at tt and 1.08 V
-with the core extracted. doc/sweeps.rst names the run of every point, lists the points that failed, and gives
-the model's figure beside each one (`make sweeps`). The efficiency of these points leaves out the logic's own
-current (about 8 uA), because the logic runs in Icarus there without its kit cells beside it. The model and its
-bench are not built yet (pending list), so the plots hold the transistor points alone, and `make sweeps` draws
-the model's curves and the slow- and fast-switching limits once the model bench runs.
+The curves below come from the model at each corner, with its parameters from the model bench's block runs at
+1.08 V, and the points from whole-circuit runs at tt and 1.08 V with the core extracted. doc/sweeps.rst names the
+run of every point, lists the points that failed, and gives the model's figure beside each one (`make sweeps`).
+The efficiency of these points leaves out the logic's own current (about 8 uA), because the logic runs in Icarus
+there without its kit cells beside it. The model's output at 1 mA is held to 30 mV of the transistors at every
+corner (model_agreement). Its ripple reads up to 7 mV below the transistors, and it has no line at odd multiples
+of the clock, because it takes the two phases as equal (doc/failures/model_limits.rst).
 
 ![Output and efficiency against load](plots/sweep_load.png)
 
