@@ -19,7 +19,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 DIGITS = {"V": 3, "mV": 1, "%": 1, "ns": 2, "us": 2, "uA": 1, "ohm": 1}
 
 # benches that simulate no netlist of the circuit
-SOURCES = {"model": "model against transistors", "logic": "logic in Icarus", "flow": "routed logic",
+SOURCES = {"model": "model, block runs with the core extracted", "logic": "logic in Icarus", "flow": "routed logic",
            "logic_cells": "logic as kit-cell transistors"}
 
 
@@ -142,6 +142,8 @@ def conditions_text(conditions):
 
 def source_text(row, netlists, drawn):
     bench = row["figure"].split(".")[0]
+    if row["figure"] == "hi.err_mv":
+        return "model against schematic, core extracted"
     if bench in SOURCES:
         return SOURCES[bench]
     if "layout" in netlists:

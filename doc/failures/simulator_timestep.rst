@@ -412,3 +412,30 @@ range                               4          570 to 610    45 to 49
 The transients runs set the tail. Split into two decks of 7.0 and 10.4 us that run side by side, each took about
 15 minutes (Two decks, doc/failures/well_rail_supply_steps.rst), at the cost of 2.6 us more a corner for the
 brownout deck's own start-up.
+
+Cost in CI with the model and the logic flow
+--------------------------------------------
+
+The clean-clone run at b7fadf1 (.ci/run, 8 cores, 2026-12-25, no other work on the machine) ended in SIGNOFF
+OPEN with aux_ramp its only failure, and took 3474 s of wall time for `make check` and 24,991 CPU s of user
+time. Its decks came to 251.1 simulated microseconds with the model's block runs and its planted fault, and
+7.2 us more in the drawn blocks' rows. Time from each deck being written to its waveform being written, and
+when each bench's runs started and ended, in minutes from the start of the main configuration's spec:
+
+==================================  =========  ============  =============  ==========
+bench                               runs       s a run       first start    last end
+==================================  =========  ============  =============  ==========
+hi, with block runs or logic deck   12         444 to 661    0              19.5
+lo                                  8          450 to 504    0              26.5
+ramp                                4          991 to 1081   18.9           37.5
+gap                                 120        12 to 20      25.8           33.8
+idle, both decks                    1          442           33.7           41.0
+brownout                            2          953 to 958    33.8           49.8
+transients                          2          891 to 899    35.5           50.6
+logic_cells                         4          353 to 377    35.8           46.9
+range                               4          526 to 590    41.9           56.4
+model                               8          29 to 35      49.6           51.2
+==================================  =========  ============  =============  ==========
+
+The range runs, which start after the logic_cells runs in the order of the rows, now end the run. The three
+drawn blocks' configurations and the build took the rest of the wall time.
