@@ -22,7 +22,7 @@ change applied):
 =========================================  ===================  ===================  =====================
 change                                     longest, ss_cold     shortest, ff_cold    supply current, tt
 =========================================  ===================  ===================  =====================
-as built                                   5.609 ns             1.865 ns             22.3 uA
+as built                                   5.609 ns             1.865 ns             22.8 uA
 timing capacitor 3 fF in place of 6 fF     5.304 ns             1.748 ns             22.5 uA
 timing capacitor 4 fF                      5.407 ns             1.788 ns             22.6 uA
 starving PMOS 11 um in place of 8 um       6.204 ns             1.988 ns             23.3 uA
