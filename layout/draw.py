@@ -43,7 +43,6 @@ def spice_number(text):
 
 
 def read_subckt(path, name):
-    """Ports and {instance: Device} of one subcircuit, with sizes in um and ng and m as counts (ng is 1 if not given)."""
     lines = []
     for raw in Path(path).read_text().splitlines():
         line = raw.split("$")[0].rstrip()
@@ -99,7 +98,6 @@ def frame(cell, layer, outer, inner):
 
 
 def label(cell, metal, text, x, y, pin=False):
-    """Port text on a metal, and with pin a 0.2 um square under it on the metal's pin layer."""
     layer, texttype = TEXT[metal]
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
     if pin:
@@ -108,7 +106,6 @@ def label(cell, metal, text, x, y, pin=False):
 
 
 def fit(low, high, size, space):
-    """Centres of as many cuts of a size as fit between low and high."""
     count = int(math.floor((high - low + space) / (size + space) + 1e-6))
     if count < 1:
         return []
@@ -126,7 +123,6 @@ def cut_array(cell, layer, box, size=CONT, space=CONT_SPACE, margin=0.0):
 
 
 def via_stack(cell, box, bottom, top):
-    """Metal on every level from bottom to top over box, with a via array between each pair."""
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for metal in levels:
         rect(cell, metal, *box)
@@ -135,11 +131,6 @@ def via_stack(cell, box, bottom, top):
 
 
 def via_point(cell, x, y, bottom, top, pads=None, ends=True, along="y"):
-    """One via a level at a point, with a landing pad on each metal.
-
-    pads gives {metal: (width, length)}, the length along y unless along is "x", and defaults to the narrowest
-    pads the rules allow. With ends false only the metals between bottom and top get a pad.
-    """
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for metal in levels[:-1]:
         centered(cell, VIAS[metal], x, y, VIA_SIZE[VIAS[metal]])
@@ -152,7 +143,6 @@ def via_point(cell, x, y, bottom, top, pads=None, ends=True, along="y"):
 
 
 def tie_contacts(cell, box, end=0.0):
-    """One line of contacts along the longer side of box, end kept clear at both ends."""
     x0, y0, x1, y1 = box
     if x1 - x0 >= y1 - y0:
         y = (y0 + y1) / 2
@@ -165,7 +155,6 @@ def tie_contacts(cell, box, end=0.0):
 
 
 def tie_bar(cell, box, kind, end=0.0):
-    """Contacted Activ and Metal1 over box, a substrate tie with pSD for kind "p" and a well tie for "n"."""
     rect(cell, "activ", *box)
     rect(cell, "metal1", *box)
     if kind == "p":
@@ -174,7 +163,6 @@ def tie_bar(cell, box, kind, end=0.0):
 
 
 def tie_ring(cell, outer, kind, width=TIE_WIDTH):
-    """Tie ring whose outer edge is the box given, of a kind as for tie_bar. The caller draws the well."""
     x0, y0, x1, y1 = outer
     inner = (x0 + width, y0 + width, x1 - width, y1 - width)
     frame(cell, "activ", outer, inner)
@@ -188,10 +176,6 @@ def tie_ring(cell, outer, kind, width=TIE_WIDTH):
 
 
 def mos_row(cell, columns, y0, y1):
-    """Activ from y0 to y1 across diffusion columns centred on the x given, with a contact column on each.
-
-    The gates between the columns are left to the caller. Returns the y of the contacts, the same in every column.
-    """
     rect(cell, "activ", columns[0] - CONT / 2 - CONT_ACTIV, y0, columns[-1] + CONT / 2 + CONT_ACTIV, y1)
     cuts = fit(y0 + CONT_ACTIV, y1 - CONT_ACTIV, CONT, CONT_SPACE)
     for x in columns:
@@ -207,11 +191,6 @@ HEAD_GAP = 1.2
 
 
 def gate_pairs(cell, x0, y0, width, length, heads):
-    """Gate pairs on one active, each pair around its own drain column (the odd columns).
-
-    heads gives, for each pair, the side where a poly bar joins its two gates. The bar takes the
-    lower or upper half of a HEAD_GAP shared with the next row, under a Metal1 bus (gate_bus).
-    """
     pitch = length + 2 * CONT_GATE + CONT
     strips = [snap(x0 + CONT_ACTIV + CONT / 2 + i * pitch) for i in range(2 * len(heads) + 1)]
     y1 = snap(y0 + width)
@@ -240,7 +219,6 @@ def gate_pairs(cell, x0, y0, width, length, heads):
 
 
 def gate_bus(cell, x0, x1, gap_bottom):
-    """Metal1 over the head bars in one gap between rows."""
     box = (x0, gap_bottom + 0.2, x1, gap_bottom + HEAD_GAP - 0.2)
     rect(cell, "metal1", *box)
     return box
@@ -251,20 +229,17 @@ def strip_vias(cell, x, band):
 
 
 def bands(y0, width, count, margin=0.2, space=0.3):
-    """Metal2 bands across a row's active, bottom first."""
     height = (width - 2 * margin - (count - 1) * space) / count
     return [(snap(y0 + margin + i * (height + space)), snap(y0 + margin + i * (height + space) + height))
             for i in range(count)]
 
 
 def straps(x0, x1, nets, space=0.4):
-    """Equal vertical straps across x0..x1, one a net."""
     width = (x1 - x0 - (len(nets) - 1) * space) / len(nets)
     return [(net, snap(x0 + i * (width + space)), snap(x0 + i * (width + space) + width)) for i, net in enumerate(nets)]
 
 
 def double_metal(cell, metal):
-    """Repeat every shape of a metal one level up, tied by vias on one grid so that overlaps stay legal."""
     upper = METALS[METALS.index(metal) + 1]
     layer, datatype = LAYERS[metal]
     shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
@@ -283,7 +258,6 @@ def double_metal(cell, metal):
 
 
 def switch_half(devices, inner, bottom):
-    """Series switch on V1, left of x = -inner; the switch on V2 is its mirror image."""
     cell = gdstk.Cell("switch_half")
     small, large = devices["XM1A"].size, devices["XM1B"].size
     if (small, large) != (devices["XM2A"].size, devices["XM2B"].size):
@@ -346,7 +320,6 @@ def switch_half(devices, inner, bottom):
 
 
 def nmos_pair(cell, devices, bottom):
-    """Cross-coupled pair, two rows of pairs in a common-centroid pattern, centred on x = 0."""
     m1, m2 = devices["XM1"].size, devices["XM2"].size
     if m1 != m2 or m1["ng"] % 4:
         raise SystemExit("td_switches: XM1 and XM2 must match, with a finger count divisible by 4")
@@ -492,12 +465,11 @@ GATE_PAD = (0.21, 0.45)
 PSD_OVER_ACTIV = (0.18, 0.55)
 TRACK_SPACE = 0.3
 
-# output track widths in um, with a drain stub on every column
+# gate drivers keep a drain stub on every column
 WIDE = {"GA": 0.8, "GB": 1.2}
 
+# pmos strips, nmos strips and an optional nmos shift in columns; a strip lists nets and gates in turn
 LV_GROUPS = [
-    # pmos strips, nmos strips and an optional nmos shift in columns
-    # a strip lists nets and gate instances in turn
     ([["VIN", "XI1P", "INB"]], [["VSS", "XI1N", "INB"]]),
     ([["VIN", "XI2P", "D"]], [["VSS", "XI2N", "D"]]),
     ([["VIN", "XCKP1", "CK1", "XCKP2", "OPEN"]], [["OPEN", "XCKN1", "VSS", "XCKN2", "OPEN"]]),
@@ -510,9 +482,16 @@ LV_GROUPS = [
     ([["VIN", "XBRP1", "B2", "XBRP2", "NBD", "XBRP2", "B2", "XBRP1", "VIN"]], [["NBD", "XBRN1", "VSS", "XBRN2", "NBD"]]),
 ]
 
+# Metal3 tracks of each channel, top first, and the column of the Metal4 link of each net both channels carry
+TRACKS = {
+    "lv": [["B2", "NBX", "D", "EFB"], ["INB"], ["IN", "NBD"], ["EF"], ["SHUT", "EFN"], ["EN_FULL"], ["OPEN"]],
+    "hv": [["HA", "GB", "HA2", "HB"], ["HAB", "HA1", "GA", "HB1", "HBB"], ["HB2", "D", "NBX"], ["INB", "NBD"]],
+}
+LINKS = {"INB": 3, "D": 6, "NBX": 40, "NBD": 46}
+
 
 def gate_to_column(length):
-    """Centre distance from a diffusion contact column to the next gate; keeps every terminal on the column pitch."""
+    # keeps every terminal on the column pitch
     gap = max(CONT_GATE, COLUMN_PITCH - CONT / 2 - length / 2)
     return snap(CONT / 2 + gap + length / 2)
 
@@ -521,14 +500,7 @@ def strip_length(strip, devices):
     return sum(2 * gate_to_column(devices[item].size["l"]) for item in strip[1::2])
 
 
-def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed, bundle=False, wide=()):
-    """Diffusion strip of nets and gate instances in turn, e.g. [VIN, XI1P, INB], gate heads toward the channel.
-
-    Columns of the nets in rails run away from the channel to rails[net]. A bundled strip of one gate net
-    joins its gates on Metal1 and its drains on Metal2, and sends only a few stubs to the channel, except
-    for the nets in wide, which keep a stub on every column.
-    Returns the routed terminals (net, x, y of the via) and the Activ box.
-    """
+def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed):
     gates = strip[1::2]
     widths = {round(devices[g].size["w"] / devices[g].size["ng"], 4) for g in gates}
     if len(widths) != 1:
@@ -537,15 +509,12 @@ def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed, bun
     inner, outer = edge, edge - facing * width
     low, high = min(inner, outer), max(inner, outer)
     gate_nets = {devices[g].nets[1] for g in gates}
-    bundle = bundle and len(gates) > 1 and len(gate_nets) == 1
+    bundle = len(gates) > 1 and len(gate_nets) == 1
     terminals = []
 
-    x = x0
-    columns = [x]
+    columns = [x0]
     for gate in gates:
-        step = gate_to_column(devices[gate].size["l"])
-        columns.append(snap(x + 2 * step))
-        x += 2 * step
+        columns.append(snap(columns[-1] + 2 * gate_to_column(devices[gate].size["l"])))
     centres = mos_row(cell, columns, low, high)
     activ = (columns[0] - CONT / 2 - CONT_ACTIV, low, columns[-1] + CONT / 2 + CONT_ACTIV, high)
     if p_type:
@@ -558,8 +527,7 @@ def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed, bun
         x = columns[index]
         top, bottom = max(centres) + CONT / 2 + VIA_END, min(centres) - CONT / 2 - VIA_END
         if net in rails:
-            rail = rails[net]
-            top, bottom = max(top, rail), min(bottom, rail)
+            top, bottom = max(top, rails[net]), min(bottom, rails[net])
         elif net in routed:
             near = max(centres) if facing > 0 else min(centres)
             via_point(cell, x, near, "metal1", "metal2")
@@ -573,7 +541,7 @@ def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed, bun
         if bundle and len(points) > 1:
             near = points[0][1]
             rect(cell, "metal2", points[0][0] - 0.15, near + facing * 0.1, points[-1][0] + 0.15, near - facing * 0.3)
-            if net not in wide:
+            if net not in WIDE:
                 chosen = [point for k, point in enumerate(points) if k % 3 == (len(points) // 2) % 3]
         terminals += [(net, x, y) for x, y in chosen]
 
@@ -582,9 +550,8 @@ def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed, bun
     centres = [(columns[i] + columns[i + 1]) / 2 for i in range(len(gates))]
     for x, gate in zip(centres, gates):
         length = devices[gate].size["l"]
-        far = outer - facing * GATE_ENDCAP
         tip = head + facing * (CONT / 2 + CONT_POLY)
-        rect(cell, "gatpoly", x - length / 2, far, x + length / 2, tip)
+        rect(cell, "gatpoly", x - length / 2, outer - facing * GATE_ENDCAP, x + length / 2, tip)
         head_width = max(length, CONT + 2 * CONT_POLY)
         rect(cell, "gatpoly", x - head_width / 2, edge + facing * 0.07, x + head_width / 2, tip)
         centered(cell, "cont", x, head, CONT)
@@ -594,37 +561,29 @@ def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed, bun
         via_point(cell, x, head, "metal1", "metal2")
         if gate_nets & routed:
             terminals.append((gate_nets.pop(), x, head))
-    else:
-        # neighbouring gates of one net share a head bar and a stub, taken at the member farther from the middle
-        runs = []
-        for index, gate in enumerate(gates):
-            net = devices[gate].nets[1]
-            if runs and runs[-1][0] == net:
-                runs[-1][1].append(index)
-            else:
-                runs.append((net, [index]))
-        middle = (len(gates) - 1) / 2
-        for net, members in runs:
-            if len(members) == 1:
-                x = centres[members[0]]
-                pad_width, pad_height = GATE_PAD
-                near = head - facing * (CONT / 2 + VIA_END + 0.025)
-                rect(cell, "metal1", x - pad_width / 2, near, x + pad_width / 2, near + facing * pad_height)
-            else:
-                rect(cell, "metal1", centres[members[0]] - M1_WIDTH / 2, head - 0.13, centres[members[-1]] + M1_WIDTH / 2, head + 0.13)
-                x = centres[max(members, key=lambda i: abs(i - middle))]
-            via_point(cell, x, head, "metal1", "metal2")
-            if net in routed:
-                terminals.append((net, x, head))
+        return terminals, activ
+
+    # neighbouring gates of one net share a head bar and a stub, taken at the member farther from the middle
+    runs = []
+    for index, gate in enumerate(gates):
+        net = devices[gate].nets[1]
+        if runs and runs[-1][0] == net:
+            runs[-1][1].append(index)
+        else:
+            runs.append((net, [index]))
+    middle = (len(gates) - 1) / 2
+    for net, members in runs:
+        if len(members) == 1:
+            x = centres[members[0]]
+            near = head - facing * (CONT / 2 + VIA_END + 0.025)
+            rect(cell, "metal1", x - GATE_PAD[0] / 2, near, x + GATE_PAD[0] / 2, near + facing * GATE_PAD[1])
+        else:
+            rect(cell, "metal1", centres[members[0]] - M1_WIDTH / 2, head - 0.13, centres[members[-1]] + M1_WIDTH / 2, head + 0.13)
+            x = centres[max(members, key=lambda i: abs(i - middle))]
+        via_point(cell, x, head, "metal1", "metal2")
+        if net in routed:
+            terminals.append((net, x, head))
     return terminals, activ
-
-
-def check_strip(strip, devices):
-    for index, gate in enumerate(strip[1::2]):
-        drain, _, source, _ = devices[gate].nets
-        sides = {strip[2 * index], strip[2 * index + 2]}
-        if sides != {drain, source}:
-            raise SystemExit(f"{gate}: drawn between {sorted(sides)}, schematic has {drain} and {source}")
 
 
 def inverter_strip(devices, name):
@@ -636,87 +595,19 @@ def inverter_strip(devices, name):
 
 
 def pair_strip(devices, first, second):
-    """Two devices of one source, fingers in ABBA order (common centroid) ending in AB for odd ng."""
+    # ABBA for even ng, ending in AB for odd ng
     count = devices[first].size["ng"]
     if devices[second].size["ng"] != count:
         raise SystemExit(f"{first} and {second}: unequal finger counts")
     source = devices[first].nets[2]
-    order = "ABBA" * (count // 2) + ("AB" if count % 2 else "")
     strip = [devices[first].nets[0]]
-    for letter in order:
+    for letter in "ABBA" * (count // 2) + ("AB" if count % 2 else ""):
         name = first if letter == "A" else second
         drain = devices[name].nets[0]
-        left = strip[-1]
-        if left not in (drain, source):
+        if strip[-1] not in (drain, source):
             raise SystemExit(f"{first} and {second}: fingers cannot share diffusion")
-        strip += [name, source if left == drain else drain]
+        strip += [name, source if strip[-1] == drain else drain]
     return strip
-
-
-def assign_tracks(nets, below, above):
-    """Track assignment, top track first, for nets {net: (x_min, x_max)}.
-
-    below and above map a column to the net whose stub arrives there from the row under or over the
-    channel. The net from above must get the higher track, so that the two stubs do not overlap.
-    Nets fed mostly from above are taken first, which keeps the stubs short.
-    """
-    higher = {net: set() for net in nets}
-    for column, low_net in below.items():
-        high_net = above.get(column)
-        if high_net and high_net != low_net:
-            higher[low_net].add(high_net)
-    share = {net: sum(n == net for n in below.values()) / max(1, sum(n == net for n in list(below.values()) + list(above.values())))
-             for net in nets}
-    tracks, placed = [], set()
-    while len(placed) < len(nets):
-        ready = sorted((net for net in nets if net not in placed and higher[net] <= placed), key=lambda n: (share[n], nets[n][0]))
-        if not ready:
-            raise SystemExit(f"channel has a constraint cycle among {sorted(set(nets) - placed)}")
-        track = []
-        for net in ready:
-            x0, x1 = nets[net]
-            if all(x1 + TRACK_SPACE + MN_WIDTH < nets[other][0] or nets[other][1] + TRACK_SPACE + MN_WIDTH < x0 for other in track):
-                track.append(net)
-        tracks.append(track)
-        placed.update(track)
-    return tracks
-
-
-def plan_channel(nets, sides, widths):
-    """Tracks of a channel, top first, and its height. sides: (net, x, +1 from above or -1 from below)."""
-    below = {round(x / COLUMN_PITCH): net for net, x, side in sides if side < 0}
-    above = {round(x / COLUMN_PITCH): net for net, x, side in sides if side > 0}
-    tracks = assign_tracks(nets, below, above)
-    heights = [max(widths.get(net, MN_WIDTH) for net in track) for track in tracks]
-    return tracks, heights, sum(heights) + TRACK_SPACE * (len(tracks) + 1)
-
-
-def channel(cell, bottom, nets, tracks, heights, stubs, links, widths):
-    """Metal3 tracks over bottom for nets {net: (x_min, x_max)} and Metal2 stubs from the vias (net, x, y)
-    of the rows to them; links {net: x} get a Via3 for the Metal4 that leaves the track. Returns {net: y}."""
-    y = bottom + sum(heights) + TRACK_SPACE * (len(tracks) + 1)
-    level = {}
-    for track, height in zip(tracks, heights):
-        y -= TRACK_SPACE + height / 2
-        for net in track:
-            width = widths.get(net, MN_WIDTH)
-            x0, x1 = nets[net]
-            rect(cell, "metal3", x0, y - width / 2, x1, y + width / 2)
-            level[net] = y
-        y -= height / 2
-    for net, x, y_device in stubs:
-        width = widths.get(net, MN_WIDTH)
-        centres = fit(level[net] - width / 2 + 0.005, level[net] + width / 2 - 0.005, VIA, VIA_SPACE)
-        for y in centres:
-            centered(cell, "via2", x, y, VIA)
-        upward = y_device < level[net]
-        y_far = max(centres) + VIA / 2 + VIA_END if upward else min(centres) - VIA / 2 - VIA_END
-        y_near = y_device - VIA / 2 - VIA_END if upward else y_device + VIA / 2 + VIA_END
-        rect(cell, "metal2", x - MN_WIDTH / 2, y_near, x + MN_WIDTH / 2, y_far)
-    for net, x in links.items():
-        if net in level:
-            centered(cell, "via3", x, level[net], VIA)
-    return level
 
 
 def hv_groups(devices):
@@ -733,126 +624,97 @@ def hv_groups(devices):
     ]
 
 
-def place_strips(groups, devices, x_start):
-    """x of every strip, P and N strips of a group starting together, everything on the column pitch."""
-    placed, x = [], x_start
+def place_strips(groups, devices):
+    # the strips of a group start together, each group after the wider side of the one before
+    placed, x = [], 0.0
     for pmos, nmos, *shift in groups:
         ends = []
         for strips, p_type in ((pmos, True), (nmos, False)):
             xs = x + (0 if p_type or not shift else shift[0] * COLUMN_PITCH)
             for strip in strips:
-                check_strip(strip, devices)
+                for index, gate in enumerate(strip[1::2]):
+                    if {strip[2 * index], strip[2 * index + 2]} != {devices[gate].nets[0], devices[gate].nets[2]}:
+                        raise SystemExit(f"{gate}: drawn between {strip[2 * index]} and {strip[2 * index + 2]}")
                 placed.append((strip, xs, p_type))
                 xs += strip_length(strip, devices) + STRIP_GAP
             ends.append(xs)
         x = max(ends)
-    return placed, x - STRIP_GAP
+    return placed
 
 
 def draw_lshift(ports, devices):
     cell = gdstk.Cell("td_lshift")
-    finger = lambda strip: max(devices[g].size["w"] / devices[g].size["ng"] for g in strip[1::2])
-
-    hv = hv_groups(devices)
-    used = [g for group in LV_GROUPS + hv for strips in group[:2] for strip in strips for g in strip[1::2]]
+    rows = {"lv": place_strips(LV_GROUPS, devices), "hv": place_strips(hv_groups(devices), devices)}
+    drawn = [g for placed in rows.values() for strip, _, _ in placed for g in strip[1::2]]
     for name, device in devices.items():
-        if used.count(name) != device.size["ng"]:
-            raise SystemExit(f"{name}: {used.count(name)} fingers drawn, ng={device.size['ng']}")
-
-    lv, _ = place_strips(LV_GROUPS, devices, 0.0)
-    hv_placed, _ = place_strips(hv, devices, 0.0)
-    rows = {"lv": lv, "hv": hv_placed}
-    wells = {("lv", True): "VIN", ("hv", True): "VH", ("lv", False): "VSS", ("hv", False): "VSS"}
+        if drawn.count(name) != device.size["ng"]:
+            raise SystemExit(f"{name}: {drawn.count(name)} fingers drawn, ng={device.size['ng']}")
     for domain, placed in rows.items():
         for strip, _, p_type in placed:
             for gate in strip[1::2]:
-                model = f"sg13_{domain}_{'p' if p_type else 'n'}mos"
-                if devices[gate].model != model or devices[gate].nets[3] != wells[domain, p_type]:
-                    raise SystemExit(f"{gate}: drawn as {model} on {wells[domain, p_type]}")
+                if devices[gate].model != f"sg13_{domain}_{'p' if p_type else 'n'}mos":
+                    raise SystemExit(f"{gate}: drawn as a {domain} {'p' if p_type else 'n'}mos")
+    routed = {net for tracks in TRACKS.values() for track in tracks for net in track}
+    finger = lambda strip: max(devices[g].size["w"] / devices[g].size["ng"] for g in strip[1::2])
 
-    # nets that leave their own diffusion
-    count = {}
-    for strip, _, _ in lv + hv_placed:
-        for net in strip[0::2]:
-            count[net] = count.get(net, 0) + 1
-        for gate in strip[1::2]:
-            net = devices[gate].nets[1]
-            count[net] = count.get(net, 0) + 2
-    rails = {"VIN", "VH", "VSS"}
-    internal = {net for net, n in count.items() if n == 1 and net not in ports}
-    routed = {net for net in count if net not in rails and net not in internal}
-
-    # terminal columns of each domain, found by a dry run
-    scratch = gdstk.Cell("scratch")
-    columns, sides = {}, {"lv": [], "hv": []}
-    for domain, placed in rows.items():
-        for strip, x, p_type in placed:
-            terminals, _ = mos_strip(scratch, strip, devices, x, 0.0, -1 if p_type else 1, p_type, {}, routed, True, WIDE)
-            for net, xt, _ in terminals:
-                columns.setdefault(domain, {}).setdefault(net, []).append(xt)
-                sides[domain].append((net, xt, 1 if p_type else -1))
-
-    # Metal4 links for the nets of both domains, at spaced columns inside both spans
-    links, taken = {}, []
-    for net in sorted(set(columns["lv"]) & set(columns["hv"])):
-        lv_span = (min(columns["lv"][net]), max(columns["lv"][net]))
-        hv_span = (min(columns["hv"][net]), max(columns["hv"][net]))
-        x = min(max((hv_span[0] + hv_span[1]) / 2, lv_span[0]), lv_span[1])
-        x = round(x / COLUMN_PITCH) * COLUMN_PITCH + COLUMN_PITCH / 2
-        while any(abs(x - other) < 2 * COLUMN_PITCH for other in taken):
-            x += COLUMN_PITCH
-        links[net] = snap(x)
-        taken.append(x)
-    spans = {}
-    for domain in rows:
-        spans[domain] = {}
-        for net, xs in columns[domain].items():
-            xs = xs + ([links[net]] if net in links else [])
-            spans[domain][net] = (min(xs) - 0.3, max(xs) + 0.3)
-    widths = WIDE
-
-    # vertical plan, bottom up
+    # rows bottom up: substrate ring, nmos, channel, pmos, well ring, for lv then hv
     y = TIE_WIDTH + 0.6
     plan = {}
     for domain, well_margin in (("lv", 0.35), ("hv", 0.62)):
         placed = rows[domain]
-        n_width = max(finger(s) for s, _, p in placed if not p)
-        p_width = max(finger(s) for s, _, p in placed if p)
-        ring_n = y
-        n_edge = ring_n + TIE_WIDTH + 0.6 + n_width
-        ring_n_top = n_edge + 0.65 + 0.45 + TIE_WIDTH
-        plan[domain] = {"ring_n": (ring_n, ring_n_top), "n_edge": n_edge}
-        y = ring_n_top + 0.4
-        plan[domain]["channel"] = y
-        tracks, heights, height = plan_channel(spans[domain], sides[domain], widths)
-        plan[domain]["tracks"] = (tracks, heights)
-        ring_p = y + height + 0.4
+        n_edge = y + TIE_WIDTH + 0.6 + max(finger(s) for s, _, p in placed if not p)
+        ring_n = (y, n_edge + 0.65 + 0.45 + TIE_WIDTH)
+        heights = [max(WIDE.get(net, MN_WIDTH) for net in track) for track in TRACKS[domain]]
+        channel = ring_n[1] + 0.4
+        ring_p = channel + sum(heights) + TRACK_SPACE * (len(heights) + 1) + 0.4
         p_edge = ring_p + TIE_WIDTH + 1.1
-        ring_p_top = p_edge + p_width + 0.95 + TIE_WIDTH
-        plan[domain].update({"ring_p": (ring_p, ring_p_top), "p_edge": p_edge})
+        ring_p_top = p_edge + max(finger(s) for s, _, p in placed if p) + 0.95 + TIE_WIDTH
+        plan[domain] = dict(ring_n=ring_n, n_edge=n_edge, channel=channel, heights=heights,
+                            ring_p=(ring_p, ring_p_top), p_edge=p_edge)
         y = ring_p_top + well_margin + 1.0
 
     # devices
-    stubs = {"lv": [], "hv": []}
-    boxes = {}
+    stubs, boxes = {"lv": [], "hv": []}, {}
     for domain, placed in rows.items():
+        here = plan[domain]
         for strip, x, p_type in placed:
             if p_type:
-                rail = {"VIN": plan[domain]["ring_p"][1] - TIE_WIDTH / 2, "VH": plan[domain]["ring_p"][1] - TIE_WIDTH / 2}
-                terminals, box = mos_strip(cell, strip, devices, x, plan[domain]["p_edge"], -1, True, rail, routed, True, WIDE)
+                rail = {"VIN": here["ring_p"][1] - TIE_WIDTH / 2, "VH": here["ring_p"][1] - TIE_WIDTH / 2}
+                terminals, box = mos_strip(cell, strip, devices, x, here["p_edge"], -1, True, rail, routed)
             else:
-                rail = {"VSS": plan[domain]["ring_n"][0] + TIE_WIDTH / 2}
-                terminals, box = mos_strip(cell, strip, devices, x, plan[domain]["n_edge"], 1, False, rail, routed, True, WIDE)
+                rail = {"VSS": here["ring_n"][0] + TIE_WIDTH / 2}
+                terminals, box = mos_strip(cell, strip, devices, x, here["n_edge"], 1, False, rail, routed)
             stubs[domain] += terminals
             boxes.setdefault((domain, p_type), []).append(box)
 
-    # channels and links
+    # channels: Metal3 tracks with Metal2 stubs from the rows
+    links = {net: snap((column + 0.5) * COLUMN_PITCH) for net, column in LINKS.items()}
     levels = {}
-    for domain in rows:
-        tracks, heights = plan[domain]["tracks"]
-        levels[domain] = channel(cell, plan[domain]["channel"], spans[domain], tracks, heights, stubs[domain], links, widths)
+    for domain, tracks in TRACKS.items():
+        here = plan[domain]
+        y = here["channel"] + sum(here["heights"]) + TRACK_SPACE * (len(tracks) + 1)
+        levels[domain] = {}
+        for track, height in zip(tracks, here["heights"]):
+            y -= TRACK_SPACE + height / 2
+            for net in track:
+                xs = [x for other, x, _ in stubs[domain] if other == net] + ([links[net]] if net in links else [])
+                width = WIDE.get(net, MN_WIDTH)
+                rect(cell, "metal3", min(xs) - 0.3, y - width / 2, max(xs) + 0.3, y + width / 2)
+                levels[domain][net] = (y, min(xs) - 0.3)
+            y -= height / 2
+        for net, x, y_device in stubs[domain]:
+            level, width = levels[domain][net][0], WIDE.get(net, MN_WIDTH)
+            cuts = fit(level - width / 2 + 0.005, level + width / 2 - 0.005, VIA, VIA_SPACE)
+            for y in cuts:
+                centered(cell, "via2", x, y, VIA)
+            upward = y_device < level
+            y_far = max(cuts) + VIA / 2 + VIA_END if upward else min(cuts) - VIA / 2 - VIA_END
+            y_near = y_device - VIA / 2 - VIA_END if upward else y_device + VIA / 2 + VIA_END
+            rect(cell, "metal2", x - MN_WIDTH / 2, y_near, x + MN_WIDTH / 2, y_far)
     for net, x in links.items():
-        y0, y1 = levels["lv"][net], levels["hv"][net]
+        y0, y1 = levels["lv"][net][0], levels["hv"][net][0]
+        centered(cell, "via3", x, y0, VIA)
+        centered(cell, "via3", x, y1, VIA)
         rect(cell, "metal4", x - MN_WIDTH / 2, y0 - VIA / 2 - VIA_END, x + MN_WIDTH / 2, y1 + VIA / 2 + VIA_END)
 
     # one pSD over each pmos row, so that no notch is left between strips of unequal width
@@ -864,11 +726,10 @@ def draw_lshift(ports, devices):
 
     # tie rings and wells, each domain as wide as its own rows
     extent = {}
-    for domain in rows:
-        group = [b for (d, _), bs in boxes.items() if d == domain for b in bs]
-        extent[domain] = (min(b[0] for b in group) - 0.8 - TIE_WIDTH, max(b[2] for b in group) + 0.8 + TIE_WIDTH)
     for domain, well_net, margin in (("lv", "VIN", 0.35), ("hv", "VH", 0.62)):
-        left, right = extent[domain]
+        group = [b for (d, _), bs in boxes.items() if d == domain for b in bs]
+        left, right = min(b[0] for b in group) - 0.8 - TIE_WIDTH, max(b[2] for b in group) + 0.8 + TIE_WIDTH
+        extent[domain] = (left, right)
         y0, y1 = plan[domain]["ring_n"]
         tie_ring(cell, (left, y0, right, y1), "p")
         y0, y1 = plan[domain]["ring_p"]
@@ -876,54 +737,48 @@ def draw_lshift(ports, devices):
         rect(cell, "nwell", left - margin, y0 - margin, right + margin, y1 + margin)
         label(cell, "metal1", well_net, left + TIE_WIDTH / 2, (y0 + y1) / 2, pin=True)
     left, right = extent["hv"]
-    hv_bottom = plan["hv"]["ring_n"][0] - 0.4
     hv_top = plan["hv"]["ring_p"][1] + 0.62 + 0.3
-    rect(cell, "thickox", left - 0.62 - 0.3, hv_bottom, right + 0.62 + 0.3, hv_top)
+    rect(cell, "thickox", left - 0.62 - 0.3, plan["hv"]["ring_n"][0] - 0.4, right + 0.62 + 0.3, hv_top)
 
     # outer substrate ring, joined to the inner ones at both sides
     margin = 0.62 + 0.3 + 0.6 + TIE_WIDTH
     x0 = min(e[0] for e in extent.values()) - margin
     x1 = max(e[1] for e in extent.values()) + margin
-    y0, y1 = 0.0, hv_top + 0.6 + TIE_WIDTH
-    tie_ring(cell, (x0, y0, x1, y1), "p")
-    for domain in rows:
-        left, right = extent[domain]
-        ya, yb = plan[domain]["ring_n"]
-        ym = (ya + yb) / 2
+    tie_ring(cell, (x0, 0.0, x1, hv_top + 0.6 + TIE_WIDTH), "p")
+    for domain, (left, right) in extent.items():
+        ym = sum(plan[domain]["ring_n"]) / 2
         rect(cell, "metal1", x0, ym - 0.5, left + TIE_WIDTH, ym + 0.5)
         rect(cell, "metal1", right - TIE_WIDTH, ym - 0.5, x1, ym + 0.5)
-    label(cell, "metal1", "VSS", x0 + TIE_WIDTH / 2, (y0 + y1) / 2, pin=True)
+    label(cell, "metal1", "VSS", x0 + TIE_WIDTH / 2, (hv_top + 0.6 + TIE_WIDTH) / 2, pin=True)
 
     # ports on their tracks
     for net in ports:
         for domain in rows:
             if net in levels[domain] and net not in links:
-                label(cell, "metal3", net, spans[domain][net][0] + 0.15, levels[domain][net], pin=True)
+                y, x = levels[domain][net]
+                label(cell, "metal3", net, x + 0.15, y, pin=True)
                 break
     return cell
 
 
 # td_wellpump
 
-class Pin:
-    def __init__(self, net, x, y, layer="metal1"):
-        self.net, self.x, self.y, self.layer = net, x, y, layer
-
+Pin = namedtuple("Pin", "net x y layer", defaults=["metal1"])
 
 PAD = {"metal1": (0.26, 0.36), "metal2": (0.2, 0.72), "metal3": (0.2, 0.72), "metal4": (0.2, 0.72),
        "metal5": (0.62, 0.62), "topmetal1": (1.64, 1.64)}
+GAP = 0.8        # between elements of a row
+MARGIN = 0.8     # elements to the inner edge of their tie ring
+RING = 0.5
+WELL = 0.5       # n-well beyond its tie ring
+GUARD = 0.6      # n-well to the substrate guard ring
+PITCH = 0.6      # channel tracks
+C_PITCH = 60.0   # MIM units of 58 um and their plates
 
 
 def mos(cell, kind, w, l, gates, strips, far=None, far_y=None, thick=False):
-    """A row of gate fingers on one active, gate heads contacted above it (+y).
-
-    gates lists each finger's gate net and strips the nets of the ng + 1 diffusion strips between and beside them.
-    Strips on the net far are strapped in Metal1 down to far_y, the tie ring; the others get a pin.
-    Returns (pins, (x0, y0, x1, y1) of the drawn device).
-    """
-    ng = len(gates)
-    assert len(strips) == ng + 1
-    xs = [float(k) for k in range(ng + 1)]
+    # fingers at a 1 um pitch, gate heads above the active; strips on far run down to the tie ring at far_y
+    xs = [float(k) for k in range(len(gates) + 1)]
     ax0, ax1 = xs[0] - 0.15, xs[-1] + 0.15
     mos_row(cell, xs, 0, w)
     pins = []
@@ -951,54 +806,73 @@ def mos(cell, kind, w, l, gates, strips, far=None, far_y=None, thick=False):
     return pins, (ax0 - 0.2, -0.2, ax1 + 0.2, w + 0.45)
 
 
-def bar_straps(cell, pins, nets, y0, x0, x1, pitch=0.6, width=0.3):
-    """Join the pins of each net in nets by a Metal3 bar above them (+y), one bar a net from y0 up.
-
-    The bars run from x0 to x1. Returns (the other pins, a Pin on each bar)."""
-    bars = []
-    for index, net in enumerate(nets):
-        y = y0 + index * pitch
-        rect(cell, "metal3", x0, y - width / 2, x1, y + width / 2)
-        bars.append(Pin(net, x0, y, "metal3"))
-        for pin in pins:
-            if pin.net == net:
-                rect(cell, "metal2", pin.x - 0.1, pin.y - 0.145, pin.x + 0.1, y + 0.145)
-                centered(cell, "via2", pin.x, y, 0.19)
-    others = [pin for pin in pins if pin.net not in nets]
-    return others, bars
+def transistor(devices, name, far):
+    (drain, gate, source, _), model, size = devices[name]
+    ng = size["ng"]
+    strips = [source if k % 2 == 0 else drain for k in range(ng + 1)]
+    return lambda cell, depth: mos(cell, "p" if "pmos" in model else "n", size["w"] / ng, size["l"], [gate] * ng,
+                                   strips, far, size["w"] / ng + 0.45 - depth - RING / 2, "_hv_" in model)
 
 
-def rppd(cell, w, run, stripes, space=0.3):
-    """A p+ poly resistor folded into an even number of vertical stripes of the given run, both heads on top (+y).
+def pair(devices, first, second, pattern, far):
+    # crossed gates on one active, fingers in pattern order; the drains leave on Metal3 bars above it
+    (d1, g1, s1, _), model, size = devices[first]
+    (d2, g2, s2, _), _, _ = devices[second]
+    if s1 != s2 or size != devices[second].size:
+        raise SystemExit(f"{first} and {second} must match and share a source")
+    w, l = size["w"] / pattern.count("A"), size["l"]
+    gates = [g1 if f == "A" else g2 for f in pattern]
+    shared = next(k for k in range(1, len(pattern)) if pattern[k - 1] != pattern[k]) % 2
+    drain = {"A": d1, "B": d2}
+    strips = [s1 if k % 2 == shared else drain[pattern[min(k, len(pattern) - 1)]] for k in range(len(pattern) + 1)]
+    top = w + 1.85
 
-    Returns (pins of the two heads, box)."""
-    assert stripes % 2 == 0
-    pitch = w + space
-    right = (stripes - 1) * pitch + w
-    salblock = run + 0.2
-    for k in range(stripes):
-        x = k * pitch
-        rect(cell, "polyres", x, 0, x + w, salblock if k in (0, stripes - 1) else run)
-    for k in range(stripes - 1):
-        x = k * pitch
-        y = 0 if k % 2 == 0 else run - w
-        rect(cell, "polyres", x, y, x + pitch + w, y + w)
-    rect(cell, "salblock", -0.2, -0.2, right + 0.2, salblock)
-    pins = []
-    for index, k in enumerate((0, stripes - 1)):
-        x = k * pitch + w / 2
-        rect(cell, "gatpoly", x - w / 2, salblock, x + w / 2, salblock + 0.43)
-        centered(cell, "cont", x, salblock + 0.28, 0.16)
-        rect(cell, "metal1", x - 0.13, salblock + 0.15, x + 0.13, salblock + 0.51)
-        centered(cell, "via1", x, salblock + 0.33, 0.19)
-        pins.append(Pin(index, x, salblock + 0.33))
-    for layer in ("psd", "extblock"):
-        rect(cell, layer, -0.38, -0.38, right + 0.38, salblock + 0.61)
-    return pins, (-0.6, -0.6, right + 0.6, salblock + 0.8)
+    def draw(cell, depth):
+        pins, box = mos(cell, "p" if "pmos" in model else "n", w, l, gates, strips, far, top - depth - RING / 2, "_hv_" in model)
+        for index, net in enumerate((d1, d2)):
+            y = w + 0.9 + index * 0.6
+            rect(cell, "metal3", box[0], y - 0.15, box[2], y + 0.15)
+            for pin in pins:
+                if pin.net == net:
+                    rect(cell, "metal2", pin.x - 0.1, pin.y - 0.145, pin.x + 0.1, y + 0.145)
+                    centered(cell, "via2", pin.x, y, 0.19)
+            pins.append(Pin(net, box[0], y, "metal3"))
+        return [pin for pin in pins if pin.net not in (d1, d2) or pin.layer == "metal3"], (*box[:3], top)
+    return draw
+
+
+def resistor(devices, name, stripes):
+    # p+ poly folded into an even number of stripes, both heads on top
+    nets, size, space = devices[name].nets, devices[name].size, 0.3
+    w = size["w"]
+    # Magic takes l as the body's area over w, bends included, so the stripes are cut to make that l
+    run = snap((size["l"] - 2 * 0.2 - (stripes - 1) * space) / stripes)
+
+    def draw(cell, depth):
+        pitch = w + space
+        right = (stripes - 1) * pitch + w
+        salblock = run + 0.2
+        for k in range(stripes):
+            rect(cell, "polyres", k * pitch, 0, k * pitch + w, salblock if k in (0, stripes - 1) else run)
+        for k in range(stripes - 1):
+            y = 0 if k % 2 == 0 else run - w
+            rect(cell, "polyres", k * pitch, y, k * pitch + pitch + w, y + w)
+        rect(cell, "salblock", -0.2, -0.2, right + 0.2, salblock)
+        pins = []
+        for index, k in enumerate((0, stripes - 1)):
+            x = k * pitch + w / 2
+            rect(cell, "gatpoly", x - w / 2, salblock, x + w / 2, salblock + 0.43)
+            centered(cell, "cont", x, salblock + 0.28, 0.16)
+            rect(cell, "metal1", x - 0.13, salblock + 0.15, x + 0.13, salblock + 0.51)
+            centered(cell, "via1", x, salblock + 0.33, 0.19)
+            pins.append(Pin(nets[index], x, salblock + 0.33))
+        for layer in ("psd", "extblock"):
+            rect(cell, layer, -0.38, -0.38, right + 0.38, salblock + 0.61)
+        return pins, (-0.6, -0.6, right + 0.6, salblock + 0.8)
+    return draw
 
 
 def cap_cmim(cell, w, l, x=0.0, y=0.0):
-    """A MIM capacitor with its lower left corner at (x, y): MIM, Metal5 bottom plate, Vmim and TopMetal1."""
     rect(cell, "mim", x, y, x + w, y + l)
     rect(cell, "metal5", x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
     size, space, margin = 0.42, 0.84, 0.36
@@ -1011,202 +885,82 @@ def cap_cmim(cell, w, l, x=0.0, y=0.0):
     rect(cell, "topmetal1", max(x, xs[0] - reach), max(y, ys[0] - reach), min(x + w, xs[-1] + reach), min(y + l, ys[-1] + reach))
 
 
-def cap_element(cell, w, l, top_net, bottom_net):
-    """cap_cmim with both plates brought out on Metal5 above its upper edge (+y): (pins, box)."""
-    cap_cmim(cell, w, l)
-    tab = (0.4, l, 1.4, l + 1.6)
-    rect(cell, "metal5", *tab)
-    island = (w - 1.2, l + 1.4)
-    centered(cell, "metal5", *island, 0.62)
-    centered(cell, "topvia1", *island, 0.42)
-    rect(cell, "topmetal1", island[0] - 0.82, l - 3.0, island[0] + 0.82, island[1] + 0.82)
-    pins = [Pin(bottom_net, 0.9, l + 1.2, "metal5"), Pin(top_net, island[0], island[1], "metal5")]
-    return pins, (-0.6, -0.6, w + 0.6, island[1] + 0.82)
+def capacitor(devices, name):
+    # both plates brought out on Metal5 above the upper edge
+    (top, bottom), size = devices[name].nets, devices[name].size
+    w, l = size["w"], size["l"]
+
+    def draw(cell, depth):
+        cap_cmim(cell, w, l)
+        rect(cell, "metal5", 0.4, l, 1.4, l + 1.6)
+        island = (w - 1.2, l + 1.4)
+        centered(cell, "metal5", *island, 0.62)
+        centered(cell, "topvia1", *island, 0.42)
+        rect(cell, "topmetal1", island[0] - 0.82, l - 3.0, island[0] + 0.82, island[1] + 0.82)
+        return [Pin(bottom, 0.9, l + 1.2, "metal5"), Pin(top, *island, "metal5")], (-0.6, -0.6, w + 0.6, island[1] + 0.82)
+    return draw
 
 
-def route_channel(cell, pins_below, pins_above, tracks, y0, pitch, widths, exits=()):
-    """Horizontal Metal3 tracks, one a net, from y0 upward.
-
-    Pins below the channel rise to their track on Metal4, pins above fall on Metal2; no two pins of one side
-    may share a column. exits adds (net, x) points that a track must reach. Returns {net: track y}.
-    """
-    where = {net: y0 + index * pitch for index, net in enumerate(tracks) if net}
-    reach = {net: [] for net in where}
-    for pin in pins_below:
-        y = where[pin.net]
-        if pin.layer == "metal1":
-            for metal, via in (("metal2", "via2"), ("metal3", "via3")):
-                rect(cell, metal, pin.x - 0.13, pin.y - 0.3, pin.x + 0.13, pin.y + 0.3)
-                centered(cell, via, pin.x, pin.y, 0.19)
-        else:
-            centered(cell, "via4", pin.x, pin.y, 0.19)
-        rect(cell, "metal4", pin.x - 0.1, min(pin.y, y) - 0.145, pin.x + 0.1, max(pin.y, y) + 0.145)
-        centered(cell, "via3", pin.x, y, 0.19)
-        reach[pin.net].append(pin.x)
-    for pin in pins_above:
-        y = where[pin.net]
-        rect(cell, "metal2", pin.x - 0.1, min(pin.y, y) - 0.145, pin.x + 0.1, max(pin.y, y) + 0.145)
-        centered(cell, "via2", pin.x, y, 0.19)
-        reach[pin.net].append(pin.x)
-    for net, x in exits:
-        reach[net].append(x)
-    for net, xs in reach.items():
-        width = widths.get(net, 0.2)
-        y = where[net]
-        if xs:
-            rect(cell, "metal3", min(xs) - 0.145, y - width / 2, max(xs) + 0.145, y + width / 2)
-    return where
+def row(cell, draws, x, edge, up, depth):
+    # elements left to right from x, each with its +y edge on the row edge, mirrored unless up
+    pins, start = [], x
+    for draw in draws:
+        scratch = gdstk.Cell("scratch")
+        found, box = draw(scratch, depth)
+        dx = snap(x - box[0])
+        flip = lambda y: y - box[3] + edge if up else edge + box[3] - y
+        for polygon in scratch.polygons:
+            points = polygon.points.copy()
+            points[:, 0] += dx
+            points[:, 1] = flip(points[:, 1])
+            cell.add(gdstk.Polygon(points.round(3), polygon.layer, polygon.datatype))
+        pins += [Pin(pin.net, pin.x + dx, flip(pin.y), pin.layer) for pin in found]
+        x += box[2] - box[0] + GAP
+    return pins, start, x - GAP
 
 
-def place_element(cell, draw, x, edge, up):
-    """Copy an element drawn at the origin into cell, its left edge at x and its +y edge on the row edge.
-
-    up keeps +y upward (a row below its channel), otherwise the element is mirrored. Returns (pins, box)."""
-    scratch = gdstk.Cell("scratch")
-    pins, box = draw(scratch)
-    dx = snap(x - box[0])
-    for polygon in scratch.polygons:
-        points = polygon.points.copy()
-        points[:, 0] += dx
-        points[:, 1] = points[:, 1] - box[3] + edge if up else edge + box[3] - points[:, 1]
-        cell.add(gdstk.Polygon(points.round(3), polygon.layer, polygon.datatype))
-    moved = [Pin(pin.net, pin.x + dx, pin.y - box[3] + edge if up else edge + box[3] - pin.y, pin.layer) for pin in pins]
-    height = box[3] - box[1]
-    return moved, (x, edge - height if up else edge, x + box[2] - box[0], edge if up else edge + height)
-
-
-GAP = 0.8        # between elements of a row
-MARGIN = 0.8     # elements to the inner edge of their tie ring
-RING = 0.5
-WELL = 0.5       # n-well beyond its tie ring
-GUARD = 0.6      # n-well to the substrate guard ring
-PITCH = 0.6      # channel tracks
-C_PITCH = 60.0   # MIM units of 58 um and their plates
-
-
-class Block:
-    def __init__(self, devices):
-        self.devices = devices
-        self.cell = gdstk.Cell("td_wellpump")
-
-    def nets(self, name):
-        return self.devices[name][0]
-
-    def value(self, name, key, default=None):
-        return self.devices[name][2].get(key, default)
-
-    def transistor(self, name, far):
-        nets, model, values = self.devices[name]
-        drain, gate, source, _ = nets
-        ng = int(values.get("ng", 1))
-        w, l = values["w"] / ng, values["l"]
-        strips = [source if k % 2 == 0 else drain for k in range(ng + 1)]
-        kind = "p" if "pmos" in model else "n"
-        thick = "_hv_" in model
-        return lambda cell, depth: mos(cell, kind, w, l, [gate] * ng, strips, far, w + 0.45 - depth - RING / 2, thick)
-
-    def pair(self, first, second, pattern, far):
-        """Two transistors of equal size with crossed gates on one active, fingers in the order given (A, B)."""
-        (d1, g1, s1, _), model, values = self.devices[first]
-        (d2, g2, s2, _), _, _ = self.devices[second]
-        assert s1 == s2 and values == self.devices[second][2]
-        fingers = pattern.count("A")
-        w, l = values["w"] / fingers, values["l"]
-        gates = [g1 if f == "A" else g2 for f in pattern]
-        # the strip between fingers of the two devices is their common source
-        shared = next(k for k in range(1, len(pattern)) if pattern[k - 1] != pattern[k]) % 2
-        drain = {"A": d1, "B": d2}
-        strips = [s1 if k % 2 == shared else drain[pattern[min(k, len(pattern) - 1)]] for k in range(len(pattern) + 1)]
-        kind = "p" if "pmos" in model else "n"
-        thick = "_hv_" in model
-        top = w + 1.85
-
-        def draw(cell, depth):
-            pins, box = mos(cell, kind, w, l, gates, strips, far, top - depth - RING / 2, thick)
-            pins, bars = bar_straps(cell, pins, [d1, d2], w + 0.9, box[0], box[2])
-            return pins + bars, (box[0], box[1], box[2], top)
-        return draw
-
-    def resistor(self, name, stripes):
-        nets = self.nets(name)
-        w, l = self.value(name, "w"), self.value(name, "l")
-        space = 0.3
-        # Magic takes l as the body's area over w, bends included, so the stripes are cut to make that l
-        run = (l - 2 * 0.2 - (stripes - 1) * space) / stripes
-
-        def draw(cell, depth):
-            pins, box = rppd(cell, w, snap(run), stripes, space)
-            for pin in pins:
-                pin.net = nets[pin.net]
-            return pins, box
-        return draw
-
-    def capacitor(self, name):
-        top, bottom = self.nets(name)
-        w, l = self.value(name, "w"), self.value(name, "l")
-        return lambda cell, depth: cap_element(cell, w, l, top, bottom)
-
-    def group(self, draws, x, edge, up, depth):
-        """Place elements left to right from x. Returns (pins, x0, x1)."""
-        pins, start = [], x
-        for draw in draws:
-            found, box = place_element(self.cell, lambda cell: draw(cell, depth), x, edge, up)
-            pins += found
-            x = box[2] + GAP
-        return pins, start, x - GAP
-
-
-def element_height(draw):
-    pins, box = draw(gdstk.Cell("scratch"), 0.0)
-    return box[3] - box[1]
-
-
-def element_width(draw):
-    pins, box = draw(gdstk.Cell("scratch"), 0.0)
-    return box[2] - box[0]
+def box_of(draw):
+    return draw(gdstk.Cell("scratch"), 0.0)[1]
 
 
 def draw_wellpump(ports, devices):
-    block = Block(devices)
-    top, device, resistor = block.cell, block.transistor, block.resistor
+    top = gdstk.Cell("td_wellpump")
+    size = lambda name: devices[name].size
+    n = lambda *names: [transistor(devices, name, "VSS") for name in names]
+    p = lambda *names: [transistor(devices, name, "VIN") for name in names]
 
     # rows of ringed groups, phase 2 mirroring phase 1
     # each phase inverter sits on the side that uses its output, so p1b and p2b stay short
     n_groups = [
-        [device("XB1N", "VSS"), device("XG1NA", "VSS"), device("XG1NB", "VSS"), device("XG1NC", "VSS"), device("XP2IN", "VSS"), device("XT1IN", "VSS"), device("XT1N", "VSS")],
-        [resistor("XT1R", 10), block.capacitor("XT1C")],
-        [block.pair("XN1", "XN2", "ABBA", "VSS")],
-        [block.capacitor("XT2C"), resistor("XT2R", 10)],
-        [device("XT2N", "VSS"), device("XT2IN", "VSS"), device("XP1IN", "VSS"), device("XG2NC", "VSS"), device("XG2NB", "VSS"), device("XG2NA", "VSS"), device("XB2N", "VSS")],
+        n("XB1N", "XG1NA", "XG1NB", "XG1NC", "XP2IN", "XT1IN", "XT1N"),
+        [resistor(devices, "XT1R", 10), capacitor(devices, "XT1C")],
+        [pair(devices, "XN1", "XN2", "ABBA", "VSS")],
+        [capacitor(devices, "XT2C"), resistor(devices, "XT2R", 10)],
+        n("XT2N", "XT2IN", "XP1IN", "XG2NC", "XG2NB", "XG2NA", "XB2N"),
     ]
     p_groups = [
-        ([device("XB1P", "VIN"), device("XG1PA", "VIN"), device("XG1PB", "VIN"), device("XG1PC", "VIN"), device("XP2IP", "VIN"), device("XT1IP", "VIN"), device("XT1P", "VIN")], "VIN"),
-        ([block.pair("XP1", "XP2", "AABBBBAA", "NW")], "NW"),
-        ([device("XT2P", "VIN"), device("XT2IP", "VIN"), device("XP1IP", "VIN"), device("XG2PC", "VIN"), device("XG2PB", "VIN"), device("XG2PA", "VIN"), device("XB2P", "VIN")], "VIN"),
+        (p("XB1P", "XG1PA", "XG1PB", "XG1PC", "XP2IP", "XT1IP", "XT1P"), "VIN"),
+        ([pair(devices, "XP1", "XP2", "AABBBBAA", "NW")], "NW"),
+        (p("XT2P", "XT2IP", "XP1IP", "XG2PC", "XG2PB", "XG2PA", "XB2P"), "VIN"),
     ]
+    span = lambda group: sum(box_of(d)[2] - box_of(d)[0] for d in group) + GAP * (len(group) - 1)
+    height = lambda group: max(box_of(d)[3] - box_of(d)[1] for d in group) + MARGIN
 
-    def span(group):
-        return sum(map(element_width, group)) + GAP * (len(group) - 1)
-
-    ring_room = MARGIN + RING
-    guard = MARGIN + 2 * RING + WELL + GUARD
-    n_width = sum(span(group) + 2 * ring_room for group in n_groups)
-    p_width = sum(span(group) + 2 * guard for group, _ in p_groups)
-    p_depth = max(element_height(draw) for group, _ in p_groups for draw in group) + MARGIN
-
-    # channel tracks, one a net
+    # channel tracks, one a net, bottom first
     tracks = ["VIN", "P1", "P2", "r1", "r2", "t1b", "t2b", "m1", "m2", "u1", "u2",
               "t1", "t2", "p1b", "p2b", "d1", "d2", "B1", "B2"]
     widths = {net: 0.3 for net in ("VIN", "B1", "B2")}
 
-    # floor plan
-    # C1 and C2 sit in the upper row right over the pairs, with a reservoir unit in each corner
-    size = block.value("XR1", "w")
-    logic = max(n_width, p_width) + 10.0
-    right = max(logic + 2.0, 2 * C_PITCH) + C_PITCH    # left edge of the right-hand column
-    centre = (size + right) / 2
-
-    n_depths = [max(map(element_height, group)) + MARGIN for group in n_groups]
+    # floor plan; C1 and C2 sit in the upper row right over the pairs, with a reservoir unit in each corner
+    ring_room = MARGIN + RING
+    guard = MARGIN + 2 * RING + WELL + GUARD
+    n_width = sum(span(group) + 2 * ring_room for group in n_groups)
+    p_width = sum(span(group) + 2 * guard for group, _ in p_groups)
+    p_depth = max(height(group) for group, _ in p_groups)
+    unit = size("XR1")["w"]
+    right = max(max(n_width, p_width) + 12.0, 2 * C_PITCH) + C_PITCH
+    centre = (unit + right) / 2
+    n_depths = [height(group) for group in n_groups]
     n_top = 0.6 + max(n_depths) + MARGIN + 2 * RING
     n_edge = n_top - ring_room
     channel = n_top + 0.8
@@ -1216,7 +970,7 @@ def draw_wellpump(ports, devices):
     # N row
     pins_below, x = [], centre - n_width / 2
     for group, depth in zip(n_groups, n_depths):
-        found, x0, x1 = block.group(group, x + ring_room, n_edge, True, depth)
+        found, x0, x1 = row(top, group, x + ring_room, n_edge, True, depth)
         pins_below += found
         tie_ring(top, (x0 - ring_room, n_edge - depth - RING, x1 + ring_room, n_top), "p")
         x = x1 + ring_room
@@ -1224,10 +978,9 @@ def draw_wellpump(ports, devices):
     label(top, "metal1", "VSS", n_ring[0] + RING / 2, n_edge)
 
     # P row: two VIN wells and the NW well between them
-    pins_above, x = [], centre - p_width / 2
-    wells = {}
+    pins_above, x, wells = [], centre - p_width / 2, {}
     for group, net in p_groups:
-        found, x0, x1 = block.group(group, x + guard, p_edge, False, p_depth)
+        found, x0, x1 = row(top, group, x + guard, p_edge, False, p_depth)
         pins_above += found
         ring = (x0 - ring_room, p_edge - ring_room, x1 + ring_room, p_top + RING)
         tie_ring(top, ring, "n")
@@ -1246,29 +999,47 @@ def draw_wellpump(ports, devices):
     for x0 in (p_guard[0], p_guard[2] - RING):
         rect(top, "metal1", x0, n_top - RING, x0 + RING, p_guard[1] + RING)
 
-    # channel, B1 and B2 leaving at its ends
+    # channel: pins below rise on Metal4, pins above fall on Metal2, B1 and B2 leave at its ends
     bars = [pin for pin in pins_below + pins_above if pin.layer == "metal3"]
-    pins_below = [pin for pin in pins_below if pin.layer != "metal3"]
-    pins_above = [pin for pin in pins_above if pin.layer != "metal3"]
     x_b, x_d = n_ring[0] - 2.0, n_ring[2] + 2.0
-    where = route_channel(top, pins_below, pins_above, tracks, channel, PITCH, widths, [("B1", x_b), ("B2", x_d)])
+    where = {net: channel + index * PITCH for index, net in enumerate(tracks)}
+    reach = {"B1": [x_b], "B2": [x_d]}
+    for pin in pins_below + pins_above:
+        if pin.layer == "metal3":
+            continue
+        y = where[pin.net]
+        if pin in pins_above:
+            rect(top, "metal2", pin.x - 0.1, min(pin.y, y) - 0.145, pin.x + 0.1, max(pin.y, y) + 0.145)
+            centered(top, "via2", pin.x, y, 0.19)
+        else:
+            if pin.layer == "metal1":
+                for metal, via in (("metal2", "via2"), ("metal3", "via3")):
+                    rect(top, metal, pin.x - 0.13, pin.y - 0.3, pin.x + 0.13, pin.y + 0.3)
+                    centered(top, via, pin.x, pin.y, 0.19)
+            else:
+                centered(top, "via4", pin.x, pin.y, 0.19)
+            rect(top, "metal4", pin.x - 0.1, min(pin.y, y) - 0.145, pin.x + 0.1, max(pin.y, y) + 0.145)
+            centered(top, "via3", pin.x, y, 0.19)
+        reach.setdefault(pin.net, []).append(pin.x)
+    for net, xs in reach.items():
+        width = widths.get(net, 0.2)
+        rect(top, "metal3", min(xs) - 0.145, where[net] - width / 2, max(xs) + 0.145, where[net] + width / 2)
     for net in ("P1", "P2", "VIN"):
-        label(top, "metal3", net, min(pin.x for pin in pins_below + pins_above if pin.net == net), where[net])
+        label(top, "metal3", net, min(reach[net]), where[net])
 
     # upper row
-    base = max(size, p_top + guard) + 4.0
-    pitch = right / 3
-    upper = ["XR2", "XC1", "XC2", "XR3"]
+    base = max(unit, p_top + guard) + 4.0
     plates = {}
-    for k, name in enumerate(upper):
-        cap_cmim(top, block.value(name, "w"), block.value(name, "l"), k * pitch, base)
-        plates[name] = (k * pitch, k * pitch + block.value(name, "w"))
+    for k, name in enumerate(["XR2", "XC1", "XC2", "XR3"]):
+        cap_cmim(top, size(name)["w"], size(name)["l"], k * right / 3, base)
+        plates[name] = (k * right / 3, k * right / 3 + size(name)["w"])
 
     # x1 and x2 straps on TopMetal1, from the NMOS pair through the PMOS pair into the plates above
-    reach = min(centre - pin.x for pin in bars) - 0.45
+    offset = min(centre - pin.x for pin in bars) - 0.45
     for net, side, name in (("x1", -1, "XC1"), ("x2", 1, "XC2")):
-        x = snap(centre + side * reach)
-        assert plates[name][0] + 0.82 <= x <= plates[name][1] - 0.82, "a strap would miss its plate"
+        x = snap(centre + side * offset)
+        if not plates[name][0] + 0.82 <= x <= plates[name][1] - 0.82:
+            raise SystemExit(f"td_wellpump: the {net} strap misses its plate")
         ys = [pin.y for pin in bars if pin.net == net]
         for y in ys:
             via_point(top, x, y, "metal3", "topmetal1", ends=False, along="x", pads=PAD)
@@ -1284,25 +1055,23 @@ def draw_wellpump(ports, devices):
 
     # lower reservoir units, joined to the upper ones at the outer edges
     for name, x0 in (("XR1", 0.0), ("XR4", right)):
-        cap_cmim(top, block.value(name, "w"), block.value(name, "l"), x0, 0.0)
-        rect(top, "metal5", x0 + size / 2 - 10.0, size, x0 + size / 2 + 10.0, base)
-        rect(top, "topmetal1", x0 + size / 2 - 5.0, size - 1.0, x0 + size / 2 + 5.0, base + 1.0)
+        cap_cmim(top, size(name)["w"], size(name)["l"], x0, 0.0)
+        rect(top, "metal5", x0 + unit / 2 - 10.0, unit, x0 + unit / 2 + 10.0, base)
+        rect(top, "topmetal1", x0 + unit / 2 - 5.0, unit - 1.0, x0 + unit / 2 + 5.0, base + 1.0)
 
     # well ties out to the lower reservoir units, VIN on Metal5 and NW on TopMetal1
-    for ring, x_plate in zip(wells["VIN"], (size - 0.6, right + 0.6)):
-        x = snap((ring[0] + ring[2]) / 2)
-        y = ring[3] - RING / 2
+    for ring, x_plate in zip(wells["VIN"], (unit - 0.6, right + 0.6)):
+        x, y = snap((ring[0] + ring[2]) / 2), ring[3] - RING / 2
         via_point(top, x, y, "metal1", "metal5", along="x", pads=PAD)
         rect(top, "metal5", x, y - 0.5, x_plate, y + 0.5)
     ring = wells["NW"][0]
     y = ring[3] - RING / 2
-    for x, x_plate in ((ring[0] + RING / 2, size - 1.0), (ring[2] - RING / 2, right + 1.0)):
+    for x, x_plate in ((ring[0] + RING / 2, unit - 1.0), (ring[2] - RING / 2, right + 1.0)):
         via_point(top, x, y, "metal1", "metal5", along="x", pads=PAD)
         centered(top, "topvia1", x, y, 0.42)
         rect(top, "topmetal1", x + (0.82 if x_plate < x else -0.82), y - 1.0, x_plate, y + 1.0)
     label(top, "topmetal1", "NW", ring[0] - 2.0, y)
-
-    return block.cell
+    return top
 
 
 # blocks
