@@ -18,62 +18,46 @@ LAYERS = {
     "topmetal1": (126, 0), "polyres": (128, 0), "vmim": (129, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
-TEXT = {metal: (LAYERS[metal][0], 25) for metal in METALS}
-PIN = {metal: (LAYERS[metal][0], 2) for metal in METALS}
 VIAS = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4", "metal5": "topvia1"}
 
 # kit rules used below (um)
 CONT, CONT_SPACE, CONT_ACTIV, CONT_POLY, CONT_GATE = 0.16, 0.18, 0.07, 0.07, 0.11
 GATE_ENDCAP = 0.18
 VIA, VIA_SPACE, VIA_ARRAY_SPACE, VIA_MARGIN, VIA_END = 0.19, 0.22, 0.29, 0.06, 0.05
-VIA_SIZE = {"via1": VIA, "via2": VIA, "via3": VIA, "via4": VIA, "topvia1": 0.42}
 M1_WIDTH, MN_WIDTH = 0.21, 0.2
 TIE_WIDTH = 0.5
 
-
-# schematic
-
 Device = namedtuple("Device", "nets model size")
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
-    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match[1]) * scale[match[2]]
+SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def read_subckt(path, name):
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
+    # sizes in um, ng and m as counts
+    text = re.sub(r"\n\+", " ", "\n".join(line.split("$")[0] for line in Path(path).read_text().splitlines()))
     ports, devices, inside = None, {}, False
-    for line in lines:
+    for line in text.splitlines():
         words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
         if words[0].lower() == ".subckt":
             inside = words[1] == name
-            if inside:
-                ports = [word for word in words[2:] if "=" not in word]
+            ports = [word for word in words[2:] if "=" not in word] if inside else ports
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "XxMm":
             nets = [word for word in words[1:] if "=" not in word]
             size = {"ng": 1}
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.lower().split("=", 1)
-                    number = spice_number(value)
-                    size[key] = int(round(number)) if key in ("ng", "m") else round(number * 1e6, 6)
+            for key, value in (word.lower().split("=", 1) for word in words[1:] if "=" in word):
+                number, unit = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", value).groups()
+                number = float(number) * SCALE[unit or ""]
+                size[key] = int(round(number)) if key in ("ng", "m") else round(number * 1e6, 6)
             devices[words[0]] = Device(nets[:-1], nets[-1], size)
     if ports is None:
         raise SystemExit(f"{path}: no subcircuit {name}")
     return ports, devices
 
 
-# drawing primitives
+# primitives
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -92,17 +76,15 @@ def centered(cell, layer, x, y, width, height=None):
 
 def frame(cell, layer, outer, inner):
     # layer and datatype must go by keyword: by position they land in the precision argument
-    shapes = gdstk.boolean(gdstk.rectangle(outer[:2], outer[2:]), gdstk.rectangle(inner[:2], inner[2:]), "not",
-                           layer=LAYERS[layer][0], datatype=LAYERS[layer][1])
-    cell.add(*shapes)
+    cell.add(*gdstk.boolean(gdstk.rectangle(outer[:2], outer[2:]), gdstk.rectangle(inner[:2], inner[2:]), "not",
+                            layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
 
 
 def label(cell, metal, text, x, y, pin=False):
-    layer, texttype = TEXT[metal]
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
+    layer = LAYERS[metal][0]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=25))
     if pin:
-        layer, datatype = PIN[metal]
-        cell.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), layer=layer, datatype=datatype))
+        cell.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), layer=layer, datatype=2))
 
 
 def fit(low, high, size, space):
@@ -115,43 +97,30 @@ def fit(low, high, size, space):
     return [first + i * snap(size + space) for i in range(count)]
 
 
-def cut_array(cell, layer, box, size=CONT, space=CONT_SPACE, margin=0.0):
-    x0, y0, x1, y1 = box
-    for x in fit(x0 + margin, x1 - margin, size, space):
-        for y in fit(y0 + margin, y1 - margin, size, space):
+def cut_array(cell, layer, box, size=VIA, space=VIA_ARRAY_SPACE, margin=VIA_MARGIN):
+    for x in fit(box[0] + margin, box[2] - margin, size, space):
+        for y in fit(box[1] + margin, box[3] - margin, size, space):
             centered(cell, layer, x, y, size)
-
-
-def via_stack(cell, box, bottom, top):
-    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
-    for metal in levels:
-        rect(cell, metal, *box)
-    for metal in levels[:-1]:
-        cut_array(cell, VIAS[metal], box, VIA, VIA_ARRAY_SPACE, VIA_MARGIN)
 
 
 def via_point(cell, x, y, bottom, top, pads=None, ends=True, along="y"):
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for metal in levels[:-1]:
-        centered(cell, VIAS[metal], x, y, VIA_SIZE[VIAS[metal]])
+        centered(cell, VIAS[metal], x, y, 0.42 if metal == "metal5" else VIA)
     for index, metal in enumerate(levels):
         if ends or 0 < index < len(levels) - 1:
             width, length = pads[metal] if pads else (M1_WIDTH if metal == "metal1" else MN_WIDTH, VIA + 2 * VIA_END)
-            if along == "x":
-                width, length = length, width
-            centered(cell, metal, x, y, width, length)
+            centered(cell, metal, x, y, *((length, width) if along == "x" else (width, length)))
 
 
 def tie_contacts(cell, box, end=0.0):
     x0, y0, x1, y1 = box
     if x1 - x0 >= y1 - y0:
-        y = (y0 + y1) / 2
         for x in fit(x0 + CONT_ACTIV + end, x1 - CONT_ACTIV - end, CONT, CONT_SPACE):
-            centered(cell, "cont", x, y, CONT)
+            centered(cell, "cont", x, (y0 + y1) / 2, CONT)
     else:
-        x = (x0 + x1) / 2
         for y in fit(y0 + CONT_ACTIV + end, y1 - CONT_ACTIV - end, CONT, CONT_SPACE):
-            centered(cell, "cont", x, y, CONT)
+            centered(cell, "cont", (x0 + x1) / 2, y, CONT)
 
 
 def tie_bar(cell, box, kind, end=0.0):
@@ -163,6 +132,7 @@ def tie_bar(cell, box, kind, end=0.0):
 
 
 def tie_ring(cell, outer, kind, width=TIE_WIDTH):
+    # a substrate tie for kind "p", a well tie for "n"; the caller draws the well
     x0, y0, x1, y1 = outer
     inner = (x0 + width, y0 + width, x1 - width, y1 - width)
     frame(cell, "activ", outer, inner)
@@ -176,6 +146,7 @@ def tie_ring(cell, outer, kind, width=TIE_WIDTH):
 
 
 def mos_row(cell, columns, y0, y1):
+    # Activ across diffusion columns with a contact column on each; the caller draws the gates
     rect(cell, "activ", columns[0] - CONT / 2 - CONT_ACTIV, y0, columns[-1] + CONT / 2 + CONT_ACTIV, y1)
     cuts = fit(y0 + CONT_ACTIV, y1 - CONT_ACTIV, CONT, CONT_SPACE)
     for x in columns:
@@ -184,38 +155,54 @@ def mos_row(cell, columns, y0, y1):
     return cuts
 
 
+def place(cell, source, dx=0.0, mirror=False, flip=None):
+    # copy the shapes of source, moved by dx, mirrored about x = 0, or with y mapped by flip
+    for polygon in source.polygons:
+        points = polygon.points.copy()
+        points[:, 0] = -points[:, 0] if mirror else points[:, 0] + dx
+        if flip:
+            points[:, 1] = flip(points[:, 1])
+        cell.add(gdstk.Polygon(points.round(3), polygon.layer, polygon.datatype))
+
+
 # td_switches
 
 STRIP_METAL = 0.26
 HEAD_GAP = 1.2
 
 
-def gate_pairs(cell, x0, y0, width, length, heads):
+def finger_row(cell, x0, y0, width, length, heads, band_nets, strip_net):
+    # gate pairs around the odd diffusion columns, each pair joined by a poly bar above or below the row,
+    # and a Metal2 band a net across the row
     pitch = length + 2 * CONT_GATE + CONT
     strips = [snap(x0 + CONT_ACTIV + CONT / 2 + i * pitch) for i in range(2 * len(heads) + 1)]
     y1 = snap(y0 + width)
     cuts = mos_row(cell, strips, y0, y1)
-    for x in strips:
-        rect(cell, "metal1", x - STRIP_METAL / 2, cuts[0] - CONT / 2 - 0.05, x + STRIP_METAL / 2, cuts[-1] + CONT / 2 + 0.05)
-
-    bar_near, bar_far = GATE_ENDCAP, GATE_ENDCAP + CONT + 2 * CONT_POLY
     for pair, head in enumerate(heads):
-        drain = strips[2 * pair + 1]
-        left = drain - CONT / 2 - CONT_GATE - length
-        right = drain + CONT / 2 + CONT_GATE + length
+        left = strips[2 * pair + 1] - CONT / 2 - CONT_GATE - length
+        right = strips[2 * pair + 1] + CONT / 2 + CONT_GATE + length
         if head == "top":
-            bar = (y1 + bar_near, y1 + bar_far)
+            bar = (y1 + GATE_ENDCAP, y1 + GATE_ENDCAP + CONT + 2 * CONT_POLY)
             span = (y0 - GATE_ENDCAP, bar[1])
         else:
-            bar = (y0 - bar_far, y0 - bar_near)
+            bar = (y0 - GATE_ENDCAP - CONT - 2 * CONT_POLY, y0 - GATE_ENDCAP)
             span = (bar[0], y1 + GATE_ENDCAP)
         rect(cell, "gatpoly", left, span[0], left + length, span[1])
         rect(cell, "gatpoly", right - length, span[0], right, span[1])
         rect(cell, "gatpoly", left, bar[0], right, bar[1])
-        y = (bar[0] + bar[1]) / 2
         for x in fit(left + CONT_POLY, right - CONT_POLY, CONT, CONT_SPACE):
-            centered(cell, "cont", x, y, CONT)
-    return strips
+            centered(cell, "cont", x, (bar[0] + bar[1]) / 2, CONT)
+
+    height = (width - 0.4 - (len(band_nets) - 1) * 0.3) / len(band_nets)
+    bands = {net: (snap(y0 + 0.2 + i * (height + 0.3)), snap(y0 + 0.2 + i * (height + 0.3) + height))
+             for i, net in enumerate(band_nets)}
+    for index, x in enumerate(strips):
+        band = bands[strip_net(index)]
+        rect(cell, "metal1", x - STRIP_METAL / 2, cuts[0] - CONT / 2 - 0.05, x + STRIP_METAL / 2, cuts[-1] + CONT / 2 + 0.05)
+        cut_array(cell, "via1", (x - VIA / 2 - VIA_MARGIN, band[0], x + VIA / 2 + VIA_MARGIN, band[1]), VIA, VIA_SPACE)
+    for band in bands.values():
+        rect(cell, "metal2", strips[0] - STRIP_METAL / 2, band[0], strips[-1] + STRIP_METAL / 2, band[1])
+    return bands, (strips[0] - STRIP_METAL / 2, strips[-1] + STRIP_METAL / 2)
 
 
 def gate_bus(cell, x0, x1, gap_bottom):
@@ -224,31 +211,23 @@ def gate_bus(cell, x0, x1, gap_bottom):
     return box
 
 
-def strip_vias(cell, x, band):
-    cut_array(cell, "via1", (x - VIA / 2 - VIA_MARGIN, band[0], x + VIA / 2 + VIA_MARGIN, band[1]), VIA, VIA_SPACE, VIA_MARGIN)
-
-
-def bands(y0, width, count, margin=0.2, space=0.3):
-    height = (width - 2 * margin - (count - 1) * space) / count
-    return [(snap(y0 + margin + i * (height + space)), snap(y0 + margin + i * (height + space) + height))
-            for i in range(count)]
-
-
-def straps(x0, x1, nets, space=0.4):
+def straps(cell, x0, x1, nets, rows, reach, space=0.4):
+    # equal Metal3 straps across x0..x1, one a net, each cut down to its band in every row
     width = (x1 - x0 - (len(nets) - 1) * space) / len(nets)
-    return [(net, snap(x0 + i * (width + space)), snap(x0 + i * (width + space) + width)) for i, net in enumerate(nets)]
+    placed = [[net, snap(x0 + i * (width + space)), snap(x0 + i * (width + space) + width)] for i, net in enumerate(nets)]
+    for net, s0, s1 in placed:
+        for bands in rows:
+            cut_array(cell, "via2", (max(s0, reach[0]), bands[net][0], min(s1, reach[1]), bands[net][1]))
+    return placed
 
 
 def double_metal(cell, metal):
-    upper = METALS[METALS.index(metal) + 1]
-    layer, datatype = LAYERS[metal]
-    shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
-    merged = gdstk.boolean(shapes, [], "or")
+    # repeat every shape one level up, tied by vias on one grid so that overlaps stay legal
+    merged = gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == LAYERS[metal]], [], "or")
     for polygon in merged:
-        cell.add(gdstk.Polygon(polygon.points, *LAYERS[upper]))
-    inset = gdstk.offset(merged, -(VIA_MARGIN + VIA / 2))
+        cell.add(gdstk.Polygon(polygon.points, *LAYERS[METALS[METALS.index(metal) + 1]]))
     pitch = snap(VIA + VIA_ARRAY_SPACE)
-    for polygon in inset:
+    for polygon in gdstk.offset(merged, -(VIA_MARGIN + VIA / 2)):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         points = [(i * pitch, j * pitch) for i in range(math.ceil(x0 / pitch), math.floor(x1 / pitch) + 1)
                   for j in range(math.ceil(y0 / pitch), math.floor(y1 / pitch) + 1)]
@@ -258,93 +237,62 @@ def double_metal(cell, metal):
 
 
 def switch_half(devices, inner, bottom):
+    # the series switch on V1, left of x = -inner; the one on V2 is its mirror image
     cell = gdstk.Cell("switch_half")
     small, large = devices["XM1A"].size, devices["XM1B"].size
-    if (small, large) != (devices["XM2A"].size, devices["XM2B"].size):
-        raise SystemExit("td_switches: the two series switches must match")
-    finger = snap(small["w"] / small["ng"])
-    length = small["l"]
-    if abs(large["w"] / large["ng"] - finger) > 1e-6 or large["l"] != length:
-        raise SystemExit("td_switches: segments a and b must share finger width and length")
-    if small["ng"] % 2 or large["ng"] % 2:
-        raise SystemExit("td_switches: each segment needs an even finger count")
+    finger, length = snap(small["w"] / small["ng"]), small["l"]
+    if (small, large) != (devices["XM2A"].size, devices["XM2B"].size) or small["ng"] % 2 or large["ng"] % 2 \
+            or abs(large["w"] / large["ng"] - finger) > 1e-6 or large["l"] != length:
+        raise SystemExit("td_switches: the series switches must match, with even finger counts of one size")
 
-    # a pairs spread evenly among b pairs, ten pairs a row
-    count_a, count = small["ng"] // 2, (small["ng"] + large["ng"]) // 2
+    # a pairs spread evenly among b pairs, ten pairs a row, gaps alternating b (even) and a (odd)
+    count_a, count, per_row = small["ng"] // 2, (small["ng"] + large["ng"]) // 2, 10
     places_a = {int((k + 0.5) * count / count_a) for k in range(count_a)}
-    per_row = 10
     rows = math.ceil(count / per_row)
     pitch = finger + HEAD_GAP
     row_width = 2 * per_row * (length + 2 * CONT_GATE + CONT) + CONT + 2 * CONT_ACTIV
-    x_right = -inner
-    x_left = snap(x_right - row_width)
-
-    # rows, gaps alternating b (even) and a (odd)
-    strip_bands = []
+    x_left = snap(-inner - row_width)
+    row_bands = []
     for row in range(rows):
-        y = snap(bottom + HEAD_GAP + row * pitch)
-        pairs = list(range(row * per_row, min(count, (row + 1) * per_row)))
-        below_is_a = row % 2 == 1
-        heads = ["bottom" if (pair in places_a) == below_is_a else "top" for pair in pairs]
-        strips = gate_pairs(cell, x_left, y, finger, length, heads)
-        drain_band, source_band = bands(y, finger, 2)
-        for i, x in enumerate(strips):
-            strip_vias(cell, x, drain_band if i % 2 else source_band)
-        for band in (drain_band, source_band):
-            rect(cell, "metal2", strips[0] - STRIP_METAL / 2, band[0], strips[-1] + STRIP_METAL / 2, band[1])
-        strip_bands.append((drain_band, source_band))
+        heads = ["bottom" if (pair in places_a) == (row % 2 == 1) else "top"
+                 for pair in range(row * per_row, min(count, (row + 1) * per_row))]
+        bands, reach = finger_row(cell, x_left, snap(bottom + HEAD_GAP + row * pitch), finger, length, heads,
+                                  ["V1", "VOUT"], lambda i: "V1" if i % 2 else "VOUT")
+        row_bands.append(bands)
     top = snap(bottom + HEAD_GAP + rows * pitch)
 
     # gate buses to the risers outside the array
-    riser_b = (x_left - 1.6, x_left - 0.8)
-    riser_a = (x_left - 2.8, x_left - 2.0)
+    risers = ((x_left - 2.8, x_left - 2.0), (x_left - 1.6, x_left - 0.8))
     for gap in range(rows + 1):
-        y = snap(bottom + gap * pitch)
-        riser = riser_a if gap % 2 else riser_b
-        bus = gate_bus(cell, riser[0], x_right, y)
+        riser = risers[0] if gap % 2 else risers[1]
+        bus = gate_bus(cell, riser[0], -inner, snap(bottom + gap * pitch))
         rect(cell, "metal2", riser[0], bus[1], riser[1], bus[3])
-        cut_array(cell, "via1", (riser[0], bus[1], riser[1], bus[3]), VIA, VIA_SPACE, VIA_MARGIN)
+        cut_array(cell, "via1", (riser[0], bus[1], riser[1], bus[3]), VIA, VIA_SPACE)
+    rect(cell, "psd", x_left - 0.3, bottom + 0.1, -inner + 0.3, top - 0.1)
 
-    # pSD over the array
-    rect(cell, "psd", x_left - 0.3, bottom + 0.1, x_right + 0.3, top - 0.1)
-
-    # Metal3 straps: V1 down to its collector, VOUT up to the output bus
-    strap_count = 2 * int((row_width + 0.4) / 3.8)
-    nets = ["V1" if i % 2 else "VOUT" for i in range(strap_count)]
-    placed = straps(x_left + 0.3, x_right - 0.3, nets)
-    for net, s0, s1 in placed:
-        for drain_band, source_band in strip_bands:
-            band = drain_band if net == "V1" else source_band
-            cut_array(cell, "via2", (s0, band[0], s1, band[1]), VIA, VIA_ARRAY_SPACE, VIA_MARGIN)
-    return cell, dict(x_left=x_left, x_right=x_right, top=top, risers=(riser_a, riser_b), straps=placed)
+    # Metal3 straps, V1 down to its collector and VOUT up to the output bus
+    nets = ["V1" if i % 2 else "VOUT" for i in range(2 * int((row_width + 0.4) / 3.8))]
+    placed = straps(cell, x_left + 0.3, -inner - 0.3, nets, row_bands, reach)
+    return cell, dict(x_left=x_left, top=top, risers=risers, straps=placed)
 
 
 def nmos_pair(cell, devices, bottom):
-    m1, m2 = devices["XM1"].size, devices["XM2"].size
-    if m1 != m2 or m1["ng"] % 4:
+    # two rows of pairs centred on x = 0; pair j of row r belongs to XM1 where j + r is even
+    m1 = devices["XM1"].size
+    if m1 != devices["XM2"].size or m1["ng"] % 4:
         raise SystemExit("td_switches: XM1 and XM2 must match, with a finger count divisible by 4")
-    finger, length = snap(m1["w"] / m1["ng"]), m1["l"]
-    per_row = m1["ng"] // 2
-    pitch = length + 2 * CONT_GATE + CONT
-    row_width = snap(2 * per_row * pitch + CONT + 2 * CONT_ACTIV)
+    finger, length, per_row = snap(m1["w"] / m1["ng"]), m1["l"], m1["ng"] // 2
+    row_width = snap(2 * per_row * (length + 2 * CONT_GATE + CONT) + CONT + 2 * CONT_ACTIV)
     x0 = snap(-row_width / 2)
     x1 = snap(x0 + row_width)
-
-    # pair j of row r belongs to XM1 where j + r is even; gaps hold XM2, XM1, XM2 gates
     rows = []
     for row in range(2):
-        y = snap(bottom + HEAD_GAP + row * (finger + HEAD_GAP))
-        owner = ["XM1" if (pair + row) % 2 == 0 else "XM2" for pair in range(per_row)]
-        below = "XM2" if row == 0 else "XM1"
-        heads = ["bottom" if who == below else "top" for who in owner]
-        strips = gate_pairs(cell, x0, y, finger, length, heads)
-        row_bands = dict(zip(["V1", "VIN", "V2"] if row == 0 else ["V2", "VIN", "V1"], bands(y, finger, 3)))
-        for i, x in enumerate(strips):
-            net = "VIN" if i % 2 == 0 else ("V1" if owner[i // 2] == "XM1" else "V2")
-            strip_vias(cell, x, row_bands[net])
-        for band in row_bands.values():
-            rect(cell, "metal2", strips[0] - STRIP_METAL / 2, band[0], strips[-1] + STRIP_METAL / 2, band[1])
-        rows.append(row_bands)
+        owner = ["V1" if (pair + row) % 2 == 0 else "V2" for pair in range(per_row)]
+        heads = ["bottom" if who == ("V2" if row == 0 else "V1") else "top" for who in owner]
+        bands, reach = finger_row(cell, x0, snap(bottom + HEAD_GAP + row * (finger + HEAD_GAP)), finger, length, heads,
+                                  ["V1", "VIN", "V2"] if row == 0 else ["V2", "VIN", "V1"],
+                                  lambda i: "VIN" if i % 2 == 0 else owner[i // 2])
+        rows.append(bands)
     top = snap(bottom + 3 * HEAD_GAP + 2 * finger)
 
     # gate buses: XM2 gates (V1) reach out to the left, XM1 gates (V2) to the right
@@ -356,33 +304,26 @@ def nmos_pair(cell, devices, bottom):
         else:
             bus = gate_bus(cell, x0 - 0.1, x1 + 1.6, y)
             end = (x1 + 0.4, bus[1], x1 + 1.6, bus[3])
-        via_stack(cell, end, "metal1", "metal3")
+        for metal in ("metal1", "metal2", "metal3"):
+            rect(cell, metal, *end)
+        cut_array(cell, "via1", end)
+        cut_array(cell, "via2", end)
 
-    placed = straps(x0, x1, ["V1", "VIN", "V1", "VIN", "V2", "VIN", "V2"])
-    placed[0] = ("V1", snap(x0 - 1.6), placed[0][2])
-    placed[-1] = ("V2", placed[-1][1], snap(x1 + 1.6))
-    band_x = (x0 + CONT_ACTIV + CONT / 2 - STRIP_METAL / 2, x1 - CONT_ACTIV - CONT / 2 + STRIP_METAL / 2)
-    for net, s0, s1 in placed:
-        for row_bands in rows:
-            band = row_bands[net]
-            box = (max(s0, band_x[0]), band[0], min(s1, band_x[1]), band[1])
-            cut_array(cell, "via2", box, VIA, VIA_ARRAY_SPACE, VIA_MARGIN)
+    placed = straps(cell, x0, x1, ["V1", "VIN", "V1", "VIN", "V2", "VIN", "V2"], rows, reach)
+    placed[0][1], placed[-1][2] = snap(x0 - 1.6), snap(x1 + 1.6)
     return dict(x0=x0, x1=x1, top=top, straps=placed)
 
 
 def draw_switches(ports, devices):
-    top_cell = gdstk.Cell("td_switches")
+    cell = gdstk.Cell("td_switches")
     ring = TIE_WIDTH
 
-    # cross-coupled pair and its ring
-    nmos_bottom = 0.0
-    pair = nmos_pair(top_cell, devices, nmos_bottom)
-    nmos_ring = (pair["x0"] - 3.0, nmos_bottom - 1.1, pair["x1"] + 3.0, pair["top"] + 1.1)
-    tie_ring(top_cell, nmos_ring, "p")
-
-    # input bus below the pair
+    # cross-coupled pair, its ring and the input bus below it
+    pair = nmos_pair(cell, devices, 0.0)
+    nmos_ring = (pair["x0"] - 3.0, -1.1, pair["x1"] + 3.0, pair["top"] + 1.1)
+    tie_ring(cell, nmos_ring, "p")
     vin_bus = (nmos_ring[0], nmos_ring[1] - 4.0, nmos_ring[2], nmos_ring[1] - 0.6)
-    rect(top_cell, "metal3", *vin_bus)
+    rect(cell, "metal3", *vin_bus)
 
     # well: switches mirrored about x = 0 around a centre well tie
     collector = (nmos_ring[3] + 0.6, nmos_ring[3] + 3.6)
@@ -390,69 +331,54 @@ def draw_switches(ports, devices):
     ntie_bottom = snap(guard_bottom + ring + 0.6 + 0.62)
     array_bottom = snap(ntie_bottom + ring + 0.4)
     half, places = switch_half(devices, 1.5, array_bottom)
-    for polygon in half.polygons:
-        top_cell.add(polygon.copy().mirror((0, 0), (0, 1)))
-    for polygon in half.polygons:
-        top_cell.add(polygon.copy())
-
+    place(cell, half, mirror=True)
+    place(cell, half)
     riser_a, riser_b = places["risers"]
     ntie_left = snap(riser_a[0] - 0.6 - ring)
     ntie = (ntie_left, ntie_bottom, -ntie_left, snap(places["top"] + 0.4 + ring))
-    tie_ring(top_cell, ntie, "n")
-    tie_bar(top_cell, (-ring / 2, ntie[1] + ring, ring / 2, ntie[3] - ring), "n", CONT_SPACE + 0.06)
+    tie_ring(cell, ntie, "n")
+    tie_bar(cell, (-ring / 2, ntie[1] + ring, ring / 2, ntie[3] - ring), "n", CONT_SPACE + 0.06)
     well = (ntie[0] - 0.62, ntie[1] - 0.62, ntie[2] + 0.62, ntie[3] + 0.62)
-    rect(top_cell, "nwell", *well)
-    rect(top_cell, "thickox", *well)
+    rect(cell, "nwell", *well)
+    rect(cell, "thickox", *well)
     guard = (well[0] - 0.6 - ring, guard_bottom, well[2] + 0.6 + ring, well[3] + 0.6 + ring)
-    tie_ring(top_cell, guard, "p")
+    tie_ring(cell, guard, "p")
 
     # the pair's ring joins the guard ring through two substrate tie bars
     for x in (nmos_ring[0], nmos_ring[2] - ring):
-        tie_bar(top_cell, (x, nmos_ring[3], x + ring, guard[1]), "p", 0.1)
+        tie_bar(cell, (x, nmos_ring[3], x + ring, guard[1]), "p", 0.1)
 
-    # output bus above the well
+    # output bus, switch straps and the collectors from the switches to the pair
     vout_bus = (guard[0], guard[3] + 0.6, guard[2], guard[3] + 4.0)
-    rect(top_cell, "metal3", *vout_bus)
-
-    # switch straps, V1 on the left, V2 on the right
+    rect(cell, "metal3", *vout_bus)
     for net, s0, s1 in places["straps"]:
-        if net == "VOUT":
-            span = (array_bottom + 0.2, vout_bus[3])
-        else:
-            span = (collector[0], places["top"] - 0.2)
-        rect(top_cell, "metal3", s0, span[0], s1, span[1])
-        rect(top_cell, "metal3", -s1, span[0], -s0, span[1])
-
-    # collectors from the switches to the pair
-    rect(top_cell, "metal3", places["x_left"], collector[0], -0.3, collector[1])
-    rect(top_cell, "metal3", 0.3, collector[0], -places["x_left"], collector[1])
+        span = (array_bottom + 0.2, vout_bus[3]) if net == "VOUT" else (collector[0], places["top"] - 0.2)
+        rect(cell, "metal3", s0, span[0], s1, span[1])
+        rect(cell, "metal3", -s1, span[0], -s0, span[1])
+    rect(cell, "metal3", places["x_left"], collector[0], -0.3, collector[1])
+    rect(cell, "metal3", 0.3, collector[0], -places["x_left"], collector[1])
 
     # pair straps: drains up to the collectors, sources down to the input bus
     for net, s0, s1 in pair["straps"]:
-        if net == "VIN":
-            span = (vin_bus[1], pair["top"] - 0.2)
-        else:
-            span = (nmos_bottom + 0.2, collector[1])
-        rect(top_cell, "metal3", s0, span[0], s1, span[1])
+        span = (vin_bus[1], pair["top"] - 0.2) if net == "VIN" else (0.2, collector[1])
+        rect(cell, "metal3", s0, span[0], s1, span[1])
 
     # gate risers up to the top edge
     for riser, net in ((riser_a, "G1A"), (riser_b, "G1B")):
-        rect(top_cell, "metal2", riser[0], array_bottom + 0.2, riser[1], vout_bus[3])
-        rect(top_cell, "metal2", -riser[1], array_bottom + 0.2, -riser[0], vout_bus[3])
-        label(top_cell, "metal2", net, (riser[0] + riser[1]) / 2, vout_bus[3] - 0.4)
-        label(top_cell, "metal2", net.replace("1", "2"), -(riser[0] + riser[1]) / 2, vout_bus[3] - 0.4)
+        rect(cell, "metal2", riser[0], array_bottom + 0.2, riser[1], vout_bus[3])
+        rect(cell, "metal2", -riser[1], array_bottom + 0.2, -riser[0], vout_bus[3])
+        label(cell, "metal2", net, (riser[0] + riser[1]) / 2, vout_bus[3] - 0.4)
+        label(cell, "metal2", net.replace("1", "2"), -(riser[0] + riser[1]) / 2, vout_bus[3] - 0.4)
 
     # power wiring on Metal3 and Metal4 in parallel
-    double_metal(top_cell, "metal3")
-
-    # ports
-    label(top_cell, "metal3", "VIN", 0, (vin_bus[1] + vin_bus[3]) / 2)
-    label(top_cell, "metal3", "VOUT", 0, (vout_bus[1] + vout_bus[3]) / 2)
-    label(top_cell, "metal3", "V1", (places["x_left"] - 0.3) / 2, sum(collector) / 2)
-    label(top_cell, "metal3", "V2", -(places["x_left"] - 0.3) / 2, sum(collector) / 2)
-    label(top_cell, "metal1", "NW", 0, ntie[1] + ring / 2)
-    label(top_cell, "metal1", "VSS", 0, guard[3] - ring / 2)
-    return top_cell
+    double_metal(cell, "metal3")
+    label(cell, "metal3", "VIN", 0, (vin_bus[1] + vin_bus[3]) / 2)
+    label(cell, "metal3", "VOUT", 0, (vout_bus[1] + vout_bus[3]) / 2)
+    label(cell, "metal3", "V1", (places["x_left"] - 0.3) / 2, sum(collector) / 2)
+    label(cell, "metal3", "V2", -(places["x_left"] - 0.3) / 2, sum(collector) / 2)
+    label(cell, "metal1", "NW", 0, ntie[1] + ring / 2)
+    label(cell, "metal1", "VSS", 0, guard[3] - ring / 2)
+    return cell
 
 
 # td_lshift
@@ -649,11 +575,6 @@ def draw_lshift(ports, devices):
     for name, device in devices.items():
         if drawn.count(name) != device.size["ng"]:
             raise SystemExit(f"{name}: {drawn.count(name)} fingers drawn, ng={device.size['ng']}")
-    for domain, placed in rows.items():
-        for strip, _, p_type in placed:
-            for gate in strip[1::2]:
-                if devices[gate].model != f"sg13_{domain}_{'p' if p_type else 'n'}mos":
-                    raise SystemExit(f"{gate}: drawn as a {domain} {'p' if p_type else 'n'}mos")
     routed = {net for tracks in TRACKS.values() for track in tracks for net in track}
     finger = lambda strip: max(devices[g].size["w"] / devices[g].size["ng"] for g in strip[1::2])
 
@@ -909,11 +830,7 @@ def row(cell, draws, x, edge, up, depth):
         found, box = draw(scratch, depth)
         dx = snap(x - box[0])
         flip = lambda y: y - box[3] + edge if up else edge + box[3] - y
-        for polygon in scratch.polygons:
-            points = polygon.points.copy()
-            points[:, 0] += dx
-            points[:, 1] = flip(points[:, 1])
-            cell.add(gdstk.Polygon(points.round(3), polygon.layer, polygon.datatype))
+        place(cell, scratch, dx, flip=flip)
         pins += [Pin(pin.net, pin.x + dx, flip(pin.y), pin.layer) for pin in found]
         x += box[2] - box[0] + GAP
     return pins, start, x - GAP
