@@ -55,3 +55,19 @@ the block's row, and mended in the drawing scripts in layout/.
 Moving C1 and C2 of the well pump over its pairs shortened the top-plate straps but raised the x1 to x2
 coupling from 6.3 to 11.7 fF, which costs about 2 mV in the well pump's row (27.5 mV at tt, 36.4 mV at
 ff_cold). The short straps were kept.
+
+Rewrite without a router
+------------------------
+
+The first drawing script placed the level shifter from its schematic's nets and gave its two channels' tracks
+by a track assignment with vertical constraints. The tracks it found are now written out as data, top track
+first, together with the column of each Metal4 link between the channels, and the strips are listed row by row
+as before. The well pump lost its placement classes, and its elements are listed in the order of their rows.
+The rewrite was checked by comparing the new GDS with the old one layer by layer (exclusive or of every layer,
+and every label with its position), and all three cells came out identical, so the extraction, the block rows
+and the whole-circuit figures carry over. The script went from 1331 to about 1,020 lines. The three blocks still
+draw their fingers with three functions of their own (paired gates with head bars for td_switches, strips with
+gate heads toward a channel for td_lshift, and single strips with a 1 um pitch for the well pump), and merging
+them into one device primitive would move every shape, so it is left for a drawing that is checked afresh by
+DRC, LVS and the block rows.
+

@@ -127,10 +127,15 @@ sign-off.
 
 ## Layout
 
-td_switches, td_wellpump and td_lshift are drawn by layout/draw.py, a gdstk script that reads every device's
-size from the block's schematic and writes build/layout/CELL.gds (`make layout`). No GDS is committed. Each
-block has a configuration of kind analog of its own in signoff/, which runs the kit's KLayout DRC, LVS
-(Magic and netgen), the extraction, and one row from a short block bench at the four corners on the
+td_switches, td_wellpump and td_lshift are drawn by layout/draw.py, a gdstk script of about 1,020 lines that
+reads every device's size from the block's schematic and writes build/layout/CELL.gds (`make layout`). No GDS is
+committed. The three blocks share the primitives for contact rows, tie and guard rings, vias and labels, each
+block draws its fingers with a function of its own, and each block's placements and wires are written out in
+its drawing function or as data. The level
+shifter's strips are listed row by row with the Metal3 track of every net and the column of every Metal4 link
+between its two channels, and the well pump's elements are listed in the order of their rows with one channel
+track a net. Each block has a configuration of kind analog of its own in signoff/, which runs the kit's KLayout
+DRC, LVS (Magic and netgen), the extraction, and one row from a short block bench at the four corners on the
 extracted netlist.
 
 | Block | Area | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
@@ -139,19 +144,19 @@ extracted netlist.
 | td_wellpump | 28,991 um2 | wellpump_nw: 2 VIN less NW after 16 periods at 20 MHz, unloaded | 50 mV max | 27.5 mV | 28.7 mV | 27.5 mV | 36.4 mV |
 | td_lshift | 2,680 um2 | lshift_delay: IN to GA and GB into 90 and 780 fF, VH at 2 VIN less 0.2 V | 1.5 ns max | 0.89 ns | 1.29 ns | 1.45 ns | 0.60 ns |
 
-These figures come from the CI run at e004911, each on the block's extracted layout, and every block passed
-DRC and LVS there. The extraction adds 541 fF of wiring capacitance to td_switches, 481 fF to
-td_wellpump and 157 fF to td_lshift. The td_switches configuration also plants two faults in a copy of the
-project, and both were caught: the pair's gate buses drawn with V1 and V2 exchanged fail LVS, and the pair
-given half its width in the schematic (which the layout follows) fails switch_ron.
+These figures come from `signoff run` of the three block configurations at e85a168, each on the block's
+extracted layout, and every block passed DRC and LVS there. The extraction adds 541 fF of wiring capacitance to
+td_switches, 481 fF to td_wellpump and 157 fF to td_lshift. The td_switches configuration also plants two
+faults in a copy of the project, and both were caught: the pair's gate buses drawn with V1 and V2 exchanged
+fail LVS, and the pair given half its width in the schematic (which the layout follows) fails switch_ron.
 
 The cross-coupled NMOS pair of td_switches is drawn common-centroid in two rows, and the two series switches
 are mirror images about the block's centre line, each with its segment a fingers spread evenly among its
-segment b fingers. The well pump's pairs are interdigitated (NMOS) and common-centroid (PMOS), with its
-flying capacitors over them. The level shifter's pairs share a diffusion strip, fingers in ABBA order where a
-device has several and side by side (AB) where each has one, so its single-finger pairs are not
-common-centroid. Every thick-oxide well has
-its own tie ring inside a substrate guard ring, and each thin-oxide PMOS sits in a separate well on VIN.
+segment b fingers and its V1 or V2 straps placed as the mirror image of the other's. The well pump's pairs are
+interdigitated (NMOS, ABBA) and common-centroid (PMOS, AABBBBAA), with its flying capacitors over them. The level
+shifter's pairs share a diffusion strip, fingers in ABBA order where a device has several and side by side
+(AB) where each has one, so its single-finger pairs are not common-centroid. Every thick-oxide well has its own
+tie ring inside a substrate guard ring, and each thin-oxide PMOS sits in a separate well on VIN.
 
 ![td_switches](doc/plots/layout_td_switches.png)
 ![td_wellpump](doc/plots/layout_td_wellpump.png)
