@@ -391,7 +391,7 @@ GATE_PAD = (0.21, 0.45)
 PSD_OVER_ACTIV = (0.18, 0.55)
 TRACK_SPACE = 0.3
 
-# gate drivers keep a drain stub on every column
+# track widths of the gate drivers' outputs, which keep a drain stub on every column
 WIDE = {"GA": 0.8, "GB": 1.2}
 
 # pmos strips, nmos strips and an optional nmos shift in columns; a strip lists nets and gates in turn
