@@ -22,7 +22,7 @@ VIAS = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4", 
 
 # kit rules used below (um)
 CONT, CONT_SPACE, CONT_ACTIV, CONT_POLY, CONT_GATE = 0.16, 0.18, 0.07, 0.07, 0.11
-GATE_ENDCAP = 0.18
+GATE_ENDCAP, HEAD_OVERLAP = 0.18, 0.07
 VIA, VIA_SPACE, VIA_ARRAY_SPACE, VIA_MARGIN, VIA_END = 0.19, 0.22, 0.29, 0.06, 0.05
 M1_WIDTH, MN_WIDTH = 0.21, 0.2
 TIE_WIDTH = 0.5
@@ -145,14 +145,30 @@ def tie_ring(cell, outer, kind, width=TIE_WIDTH):
     tie_contacts(cell, (x1 - width, y0 + width, x1, y1 - width), CONT_SPACE + 0.06)
 
 
-def mos_row(cell, columns, y0, y1):
-    # Activ across diffusion columns with a contact column on each; the caller draws the gates
-    rect(cell, "activ", columns[0] - CONT / 2 - CONT_ACTIV, y0, columns[-1] + CONT / 2 + CONT_ACTIV, y1)
+def fingers(cell, columns, lengths, y0, y1, head=None, implant=None):
+    # the device of every block: Activ across the diffusion columns with a contact column on each, a gate
+    # midway between neighbours, optionally a contacted head on each gate at head above y1 (below y0 if
+    # negative), and p+ implant around it
+    activ = (columns[0] - CONT / 2 - CONT_ACTIV, y0, columns[-1] + CONT / 2 + CONT_ACTIV, y1)
+    rect(cell, "activ", *activ)
     cuts = fit(y0 + CONT_ACTIV, y1 - CONT_ACTIV, CONT, CONT_SPACE)
     for x in columns:
         for y in cuts:
             centered(cell, "cont", x, y, CONT)
-    return cuts
+    centres = [(left + right) / 2 for left, right in zip(columns, columns[1:])]
+    edge, side = (y1, 1) if head is None or head > 0 else (y0, -1)
+    ends = {y1: GATE_ENDCAP, y0: GATE_ENDCAP}
+    if head is not None:
+        ends[edge] = HEAD_OVERLAP
+    for x, length in zip(centres, lengths):
+        rect(cell, "gatpoly", x - length / 2, y0 - ends[y0], x + length / 2, y1 + ends[y1])
+        if head is not None:
+            width = max(length, CONT + 2 * CONT_POLY)
+            rect(cell, "gatpoly", x - width / 2, edge + side * HEAD_OVERLAP, x + width / 2, edge + head + side * (CONT / 2 + CONT_POLY))
+            centered(cell, "cont", x, edge + head, CONT)
+    if implant:
+        rect(cell, "psd", activ[0] - implant[0], y0 - implant[1], activ[2] + implant[0], y1 + implant[1])
+    return cuts, centres, activ
 
 
 def place(cell, source, dx=0.0, mirror=False, flip=None):
@@ -177,18 +193,14 @@ def finger_row(cell, x0, y0, width, length, heads, band_nets, strip_net):
     pitch = length + 2 * CONT_GATE + CONT
     strips = [snap(x0 + CONT_ACTIV + CONT / 2 + i * pitch) for i in range(2 * len(heads) + 1)]
     y1 = snap(y0 + width)
-    cuts = mos_row(cell, strips, y0, y1)
+    cuts, _, _ = fingers(cell, strips, [length] * 2 * len(heads), y0, y1)
     for pair, head in enumerate(heads):
         left = strips[2 * pair + 1] - CONT / 2 - CONT_GATE - length
         right = strips[2 * pair + 1] + CONT / 2 + CONT_GATE + length
         if head == "top":
             bar = (y1 + GATE_ENDCAP, y1 + GATE_ENDCAP + CONT + 2 * CONT_POLY)
-            span = (y0 - GATE_ENDCAP, bar[1])
         else:
             bar = (y0 - GATE_ENDCAP - CONT - 2 * CONT_POLY, y0 - GATE_ENDCAP)
-            span = (bar[0], y1 + GATE_ENDCAP)
-        rect(cell, "gatpoly", left, span[0], left + length, span[1])
-        rect(cell, "gatpoly", right - length, span[0], right, span[1])
         rect(cell, "gatpoly", left, bar[0], right, bar[1])
         for x in fit(left + CONT_POLY, right - CONT_POLY, CONT, CONT_SPACE):
             centered(cell, "cont", x, (bar[0] + bar[1]) / 2, CONT)
@@ -432,8 +444,7 @@ def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed):
     if len(widths) != 1:
         raise SystemExit(f"strip {strip}: fingers of unequal width {sorted(widths)}")
     width = snap(widths.pop())
-    inner, outer = edge, edge - facing * width
-    low, high = min(inner, outer), max(inner, outer)
+    low, high = sorted((edge, edge - facing * width))
     gate_nets = {devices[g].nets[1] for g in gates}
     bundle = len(gates) > 1 and len(gate_nets) == 1
     terminals = []
@@ -441,21 +452,18 @@ def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed):
     columns = [x0]
     for gate in gates:
         columns.append(snap(columns[-1] + 2 * gate_to_column(devices[gate].size["l"])))
-    centres = mos_row(cell, columns, low, high)
-    activ = (columns[0] - CONT / 2 - CONT_ACTIV, low, columns[-1] + CONT / 2 + CONT_ACTIV, high)
-    if p_type:
-        dx, dy = PSD_OVER_ACTIV
-        rect(cell, "psd", activ[0] - dx, low - dy, activ[2] + dx, high + dy)
+    offset = facing * (CONT_ON_POLY_TO_ACTIV + HEAD_CLEARANCE + CONT / 2)
+    cuts, centres, activ = fingers(cell, columns, [devices[g].size["l"] for g in gates], low, high, offset)
 
     # diffusion columns
     vias = {}
     for index, net in enumerate(strip[0::2]):
         x = columns[index]
-        top, bottom = max(centres) + CONT / 2 + VIA_END, min(centres) - CONT / 2 - VIA_END
+        top, bottom = max(cuts) + CONT / 2 + VIA_END, min(cuts) - CONT / 2 - VIA_END
         if net in rails:
             top, bottom = max(top, rails[net]), min(bottom, rails[net])
         elif net in routed:
-            near = max(centres) if facing > 0 else min(centres)
+            near = max(cuts) if facing > 0 else min(cuts)
             via_point(cell, x, near, "metal1", "metal2")
             vias.setdefault(net, []).append((x, near))
         if top - bottom < 0.45:
@@ -472,15 +480,7 @@ def mos_strip(cell, strip, devices, x0, edge, facing, p_type, rails, routed):
         terminals += [(net, x, y) for x, y in chosen]
 
     # gates, contact heads on the channel side
-    head = edge + facing * (CONT_ON_POLY_TO_ACTIV + HEAD_CLEARANCE + CONT / 2)
-    centres = [(columns[i] + columns[i + 1]) / 2 for i in range(len(gates))]
-    for x, gate in zip(centres, gates):
-        length = devices[gate].size["l"]
-        tip = head + facing * (CONT / 2 + CONT_POLY)
-        rect(cell, "gatpoly", x - length / 2, outer - facing * GATE_ENDCAP, x + length / 2, tip)
-        head_width = max(length, CONT + 2 * CONT_POLY)
-        rect(cell, "gatpoly", x - head_width / 2, edge + facing * 0.07, x + head_width / 2, tip)
-        centered(cell, "cont", x, head, CONT)
+    head = edge + offset
     if bundle:
         rect(cell, "metal1", centres[0] - M1_WIDTH / 2, head - 0.13, centres[-1] + M1_WIDTH / 2, head + 0.13)
         x = centres[len(centres) // 2]
@@ -700,8 +700,8 @@ C_PITCH = 60.0   # MIM units of 58 um and their plates
 def mos(cell, kind, w, l, gates, strips, far=None, far_y=None, thick=False):
     # fingers at a 1 um pitch, gate heads above the active; strips on far run down to the tie ring at far_y
     xs = [float(k) for k in range(len(gates) + 1)]
-    ax0, ax1 = xs[0] - 0.15, xs[-1] + 0.15
-    mos_row(cell, xs, 0, w)
+    implant = 0.4 if thick else 0.3
+    _, centres, (ax0, _, ax1, _) = fingers(cell, xs, [l] * len(gates), 0, w, 0.22, (0.18, implant) if kind == "p" else None)
     pins = []
     for x, net in zip(xs, strips):
         if far is not None and net == far:
@@ -710,18 +710,10 @@ def mos(cell, kind, w, l, gates, strips, far=None, far_y=None, thick=False):
             rect(cell, "metal1", x - 0.13, 0, x + 0.13, w)
             centered(cell, "via1", x, w - 0.145, 0.19)
             pins.append(Pin(net, x, w - 0.145))
-    head = max(0.3, l)
-    for k, net in enumerate(gates):
-        g = xs[k] + 0.5
-        rect(cell, "gatpoly", g - l / 2, -0.18, g + l / 2, w + 0.07)
-        rect(cell, "gatpoly", g - head / 2, w + 0.07, g + head / 2, w + 0.37)
-        centered(cell, "cont", g, w + 0.22, 0.16)
+    for g, net in zip(centres, gates):
         rect(cell, "metal1", g - 0.13, w + 0.04, g + 0.13, w + 0.45)
         centered(cell, "via1", g, w + 0.245, 0.19)
         pins.append(Pin(net, g, w + 0.245))
-    implant = 0.4 if thick else 0.3
-    if kind == "p":
-        rect(cell, "psd", ax0 - 0.18, -implant, ax1 + 0.18, w + implant)
     if thick:
         rect(cell, "thickox", ax0 - 0.5, -0.6, ax1 + 0.5, w + 0.6)
     return pins, (ax0 - 0.2, -0.2, ax1 + 0.2, w + 0.45)
