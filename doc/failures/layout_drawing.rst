@@ -65,9 +65,14 @@ first, together with the column of each Metal4 link between the channels, and th
 as before. The well pump lost its placement classes, and its elements are listed in the order of their rows.
 The rewrite was checked by comparing the new GDS with the old one layer by layer (exclusive or of every layer,
 and every label with its position), and all three cells came out identical, so the extraction, the block rows
-and the whole-circuit figures carry over. The script went from 1331 to about 1,020 lines. The three blocks still
-draw their fingers with three functions of their own (paired gates with head bars for td_switches, strips with
-gate heads toward a channel for td_lshift, and single strips with a 1 um pitch for the well pump), and merging
-them into one device primitive would move every shape, so it is left for a drawing that is checked afresh by
-DRC, LVS and the block rows.
+and the whole-circuit figures carry over. The script went from 1331 to about 1,020 lines.
+
+The three finger functions (paired gates with head bars for td_switches, strips with gate heads toward a channel
+for td_lshift, and single strips at a 1 um pitch for the well pump) were then reduced to one device primitive
+for the active area, the contact columns, the gate fingers, their contacted heads and the p+ implant. The head
+offset from the active edge is a parameter, so the level shifter keeps its larger clearance toward the
+channels. The per-strip pSD of the level shifter was dropped because the pSD over each PMOS row already covers
+it. The exclusive or of every layer again came out empty for all three cells, and the three block
+configurations were run afresh and passed, so the figures in the Layout section are unchanged. The script is
+about 1,010 lines, and each block still wraps the primitive with the metal of its own wiring style.
 

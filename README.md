@@ -127,11 +127,13 @@ sign-off.
 
 ## Layout
 
-td_switches, td_wellpump and td_lshift are drawn by layout/draw.py, a gdstk script of about 1,020 lines that
+td_switches, td_wellpump and td_lshift are drawn by layout/draw.py, a gdstk script of about 1,010 lines that
 reads every device's size from the block's schematic and writes build/layout/CELL.gds (`make layout`). No GDS is
-committed. The three blocks share the primitives for contact rows, tie and guard rings, vias and labels, each
-block draws its fingers with a function of its own, and each block's placements and wires are written out in its
-drawing function or as data. The level shifter's strips are listed row by row with the Metal3 track of every net
+committed. Every transistor of the three blocks is drawn by one device primitive, which places the active area,
+a contact column on each diffusion, the gate fingers with their contacted heads and the p+ implant. The blocks
+also share the primitives for tie and guard rings, vias and labels. Each block adds its own metal to the
+device (gate bars and Metal2 bands in td_switches, channel stubs in td_lshift, pins in td_wellpump), and each
+block's placements and wires are written out in its drawing function or as data. The level shifter's strips are listed row by row with the Metal3 track of every net
 and the column of every Metal4 link between its two channels, and the well pump's elements are listed in the
 order of their rows with one channel track a net. Each block has a configuration of kind analog of its own in
 signoff/, which runs the kit's KLayout DRC, LVS (Magic and netgen), the extraction, and one row from a short
@@ -143,7 +145,7 @@ block bench at the four corners on the extracted netlist.
 | td_wellpump | 28,991 um2 | wellpump_nw: 2 VIN less NW after 16 periods at 20 MHz, unloaded | 50 mV max | 27.5 mV | 28.7 mV | 27.5 mV | 36.4 mV |
 | td_lshift | 2,680 um2 | lshift_delay: IN to GA and GB into 90 and 780 fF, VH at 2 VIN less 0.2 V | 1.5 ns max | 0.89 ns | 1.29 ns | 1.45 ns | 0.60 ns |
 
-These figures come from `signoff run` of the three block configurations at 2e4728b, each on the block's
+These figures come from `signoff run` of the three block configurations at cd799dd, each on the block's
 extracted layout, and every block passed DRC and LVS there. The extraction adds 541 fF of wiring capacitance to
 td_switches, 481 fF to td_wellpump and 157 fF to td_lshift. The td_switches configuration also plants two
 faults in a copy of the project, and both were caught: the pair's gate buses drawn with V1 and V2 exchanged
