@@ -285,9 +285,9 @@ the schematic blocks. The revision that answered them was read once more by hand
      - moderate
      - Partly fixed. The track assignment, the placement of td_lshift from its nets and the well pump's
        placement classes are gone, and every channel track and link is written out as data, with the drawing
-       unchanged. The script is still about 1,020 lines with a finger function for each block, against about
-       500 with one device primitive, so it stays pending. The README states the level shifter's pairs as
-       drawn.
+       unchanged. Every transistor is now drawn by one device primitive, again with the drawing unchanged.
+       The script is still about 1,010 lines against about 500, so it stays pending. The README states the
+       level shifter's pairs as drawn.
      - signoff/pending; DRC and LVS of every drawn block; layout line count
    * - 33
      - The well pump's own PMOS forward-bias 0.33 to 0.41 V at every power-up (aux_margin_v), after three
