@@ -293,8 +293,10 @@ the schematic blocks. The revision that answered them was read once more by hand
      - The well pump's own PMOS forward-bias 0.33 to 0.41 V at every power-up (aux_margin_v), after three
        recorded attempts.
      - moderate
-     - Not fixed. Pending with its attempts (doc/failures/wellpump_aux_margin.rst); a soft start of the well
-       pump's plate swing and a bulk switch are the two ways left.
+     - Not fixed. Pending with its attempts (doc/failures/wellpump_aux_margin.rst). A soft start of the well
+       pump's plate swing read -0.328 V at best at ss_cold, and a bulk switch gated by the plate drives met
+       -0.25 V in the start-up bench but not in the well pump's block bench at ff_cold, so the well pump stays
+       as built; a selector whose gate stays off at any well voltage is the way left.
      - aux_ramp row of the ramp bench
    * - 34
      - With the reservoir moved off VIN, NW would not follow the supply ramp below the switch thresholds
