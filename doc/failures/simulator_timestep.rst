@@ -439,3 +439,7 @@ model                               8          29 to 35      49.6           51.2
 
 The range runs, which start after the logic_cells runs in the order of the rows, now end the run. The three
 drawn blocks' configurations and the build took the rest of the wall time.
+
+The next clean-clone run (commit 2788fe5, the same decks, layout script rewritten with an identical GDS) gave the
+same figures, ended in SIGNOFF OPEN on aux_ramp alone, and took 2951 s of wall time for `make check` and
+21,403 CPU s of user time: the same work about 15 % faster, as machines differ from run to run.

@@ -35,7 +35,8 @@ The datasheet (doc/datasheet.md) gives the operation, the characteristics table 
 the model's curves against load and clock frequency with transistor points, the ripple spectrum and the layout.
 
 Every figure below comes from `signoff run` in .ci/run on a clean clone with an empty HOME (8 cores,
-2026-12-25, commit b7fadf1), unless it says otherwise. td_switches, td_wellpump and td_lshift were simulated
+2026-12-25, commit b7fadf1, and again at 2788fe5 with the layout script rewritten and the same figures), unless
+it says otherwise. td_switches, td_wellpump and td_lshift were simulated
 from their extracted layouts with the stand-in of Simulation views (pre_layout=1), td_caps, td_driver,
 td_nonoverlap, td_por and td_clamp from their schematics, which have no layout yet (so signoff labels the rows
 "schematic"), and the logic in Icarus behind kit buffers. The model's figures come from its block runs on the
@@ -101,7 +102,9 @@ output impedance at ss_hot is within 1.1 ohm of the 175 ohm budget. The start-up
 
 ![Start-up ramp at ss_cold](doc/plots/startup_ss_cold.png)
 
-The run at b7fadf1 took 3474 s of wall time (57:54) for `make check` and 24,991 s of user time on 8 cores, on a
+The last clean-clone run, at 2788fe5, gave every figure of the run at b7fadf1 unchanged and took 2951 s of wall
+time (49:11) for `make check` and 21,403 s of user time on 8 cores with no other work on the machine. The run at
+b7fadf1 took 3474 s of wall time (57:54) for `make check` and 24,991 s of user time on 8 cores, on a
 machine that carried no other work, within the 60 minutes that the sign-off run must stay within. Its
 transistor-level decks came to 241.1 simulated microseconds of whole-circuit and logic simulation, 7.6 us of the
 model's block runs (one set beside each hi run at 1.08 V and two a corner in the model bench) and 2.5 us more
