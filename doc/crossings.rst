@@ -177,3 +177,7 @@ ff_cold_slowrc (0.707 V) and ss_hot_fastrc (0.988 V) on the 1 us ramp, as before
 (0.979 V) on the 0.2 us ramp. The slow-ramp output edges are slower than before (6.2 to 20 ns rise, 20 to 48 ns
 fall), as described in the note. td_clamp's drop at the release and clamp_startup depend on the release level
 and were not rerun with the mended block.
+
+ff_hot_typ is the only point here with fast devices at 125 C, and it runs at 1.08 V with typical passives. The
+0.2 us ramp was not run there at the higher supplies or with the fast corner's own passives, so the 0.2 us row
+bounds the release only at the points listed (README, Start-up and range changes).

@@ -469,3 +469,8 @@ Findings met in design
      - Not fixed; both are stated as limits of the model (doc/failures/model_limits.rst). The model's rows
        hold the specification's limits with room, and model_agreement binds its output.
      - model bench rows; model_agreement
+   * - D16
+     - td_por at ff and 125 C releases above 1.0 V, near the top of a 0.2 us ramp.
+     - minor
+     - Not fixed, since no requirement sets it. The window is stated for 1 us ramps or slower.
+     - none in CI

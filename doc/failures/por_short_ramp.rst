@@ -79,7 +79,9 @@ and each por_ramp run about 5.5 CPU s.
 The thinnest margins are ff_cold_slowrc on the 1 us ramp (0.707 V, 0.709 V before the change), ss_hot_fastrc
 on the 1 us ramp (0.988 V, 0.984 V before) and ff_hot_typ on the 0.2 us ramp (0.979 V). Raising XCD moves the
 first one up and the other two further up, so the three cannot be widened together with this set of devices.
-Mismatch was not simulated.
+Mismatch was not simulated. ff_hot_typ is the only point with fast devices at 125 C. The 0.2 us ramp was not run
+with them at 1.2 or 1.32 V, nor with the fast corner's own passives, so the window is stated for ramps of 1 us or
+slower only (README, Start-up and range changes).
 
 The output edges on the slow triangle are slower than with the hold capacitor (2.4 to 4.0 ns rise and 1.2 to
 6.7 ns fall before, 6.2 to 20 ns and 20 to 48 ns now), because the feedback now acts on the heavy sense node.

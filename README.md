@@ -290,11 +290,11 @@ least VOUT after the rise was 1.933 V at ss_cold and 1.963 V at ff_cold (1.08 V)
 most 1.630 V and a well margin of -0.145 V or better at 1.32 V. So the load may step to 1 mA 1 us after RANGE rises, and must be back at 100 uA or less before
 RANGE falls.
 
-The power-on reset releases between 0.7 and 1.0 V on supply ramps from 0.2 us to 5 us and on a slow ramp, and
+The power-on reset releases between 0.7 and 1.0 V on supply ramps from 1 us to 5 us and on a slow ramp, and
 falls back between 0.57 and 0.73 V, at the four corners and at the crossings of the specification's ranges that
-the corners leave out (doc/crossings.rst). It was mended twice: for fast devices at 125 C, and for the 0.2 us
-ramp of the whole-circuit benches, on which it released three times at tt
-(doc/failures/por_short_ramp.rst).
+the corners leave out (doc/crossings.rst). On a 0.2 us ramp with fast devices at 125 C it releases above 1.0 V,
+near the top of the ramp. It was mended twice: for fast devices at 125 C, and for the 0.2 us ramp of the
+whole-circuit benches, on which it released three times at tt (doc/failures/por_short_ramp.rst).
 
 ## Supply transients
 

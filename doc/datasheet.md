@@ -52,11 +52,13 @@ through 0.5 ohm. The load is a current sink with 0.2 V of compliance and no adde
 
 While the power-on reset is asserted, every phase is low, td_clamp holds NW at VIN, and the output clamp
 connects VOUT to VIN, so the level shifters have a supply before any main plate moves. The reset releases
-between 0.7 and 1.0 V of VIN. The clock then runs at the CLK rate for 16 periods with only the well pump
-switching, which raises NW to about 2 VIN. The main pump runs on its 1 : 10 segments for 16 more periods into
-the clamped output, which charges the flying capacitors to VIN. Then the clamp opens, and the full width runs
-at the CLK rate for 5 more periods whatever RANGE says, so that the low range starts near its own level. After
-that the width and rate follow RANGE. At 20 MHz the sequence takes 1.85 us from the reset release.
+between 0.7 and 1.0 V of VIN on supply ramps of 1 us or slower, and above 1.0 V, near the top of the ramp, on
+a 0.2 us ramp with fast devices at 125 C. The clock then runs at the CLK rate for 16 periods with only the
+well pump switching, which raises NW to about 2 VIN. The main pump runs on its 1 : 10 segments for 16 more
+periods into the clamped output, which charges the flying capacitors to VIN. Then the clamp opens, and the
+full width runs at the CLK rate for 5 more periods whatever RANGE says, so that the low range starts near its
+own level. After that the width and rate follow RANGE. At 20 MHz the sequence takes 1.85 us from the reset
+release.
 
 At 1.32 V the supply must ramp from 0 V in 1 us or more. On a 0.2 us ramp to 1.32 V the well pump's thin-oxide
 pair reached 1.656 V at its first lift (hi bench at tt, CI run at e004911), above the 1.65 V allowed, while the
