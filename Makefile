@@ -166,6 +166,8 @@ flow:
 # signoff exits non-zero on FAIL or ERROR; OPEN (all failures pending) exits zero
 signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "== signoff/pending, what is not met or not built yet"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

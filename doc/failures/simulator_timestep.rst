@@ -443,3 +443,8 @@ drawn blocks' configurations and the build took the rest of the wall time.
 The next clean-clone run (commit 2788fe5, the same decks, layout script rewritten with an identical GDS) gave the
 same figures, ended in SIGNOFF OPEN on aux_ramp alone, and took 2951 s of wall time for `make check` and
 21,403 CPU s of user time: the same work about 15 % faster, as machines differ from run to run.
+
+The clean-clone run at 895eaab, which changed only documents, gave the same datasheet table and ended in SIGNOFF
+OPEN on aux_ramp alone. It took 3797 s of wall time for `make check` and 27,475 CPU s of user time, 28 % more CPU
+time than at 2788fe5 for the same decks, and so ran over the 60 minutes. The main configuration's spec took
+3687 s of it. The bench timings of that run were not read.

@@ -35,7 +35,8 @@ The datasheet (doc/datasheet.md) gives the operation, the characteristics table 
 the model's curves against load and clock frequency with transistor points, the ripple spectrum and the layout.
 
 Every figure below comes from `signoff run` in .ci/run on a clean clone with an empty HOME (8 cores,
-2026-12-25, commit b7fadf1, and again at 2788fe5 with the layout script rewritten and the same figures), unless
+2026-12-25, commit b7fadf1, and again at 2788fe5 with the layout script rewritten and at 895eaab with only
+documents changed, both with the same figures), unless
 it says otherwise. td_switches, td_wellpump and td_lshift were simulated
 from their extracted layouts with the stand-in of Simulation views (pre_layout=1), td_caps, td_driver,
 td_nonoverlap, td_por and td_clamp from their schematics, which have no layout yet (so signoff labels the rows
@@ -102,8 +103,10 @@ output impedance at ss_hot is within 1.1 ohm of the 175 ohm budget. The start-up
 
 ![Start-up ramp at ss_cold](doc/plots/startup_ss_cold.png)
 
-The last clean-clone run, at 2788fe5, gave every figure of the run at b7fadf1 unchanged and took 2951 s of wall
-time (49:11) for `make check` and 21,403 s of user time on 8 cores with no other work on the machine. The run at
+The last clean-clone run, at 895eaab, gave the datasheet table of the run at 2788fe5 unchanged and took 3797 s of
+wall time (63:17) for `make check` and 27,475 s of user time on 8 cores with no other work started on the
+machine. That is over the 60 minutes, for the same decks and simulated time that took 2951 s (49:11) and
+21,403 s of user time at 2788fe5, which gave every figure of the run at b7fadf1 unchanged. The run at
 b7fadf1 took 3474 s of wall time (57:54) for `make check` and 24,991 s of user time on 8 cores, on a
 machine that carried no other work, within the 60 minutes that the sign-off run must stay within. Its
 transistor-level decks came to 241.1 simulated microseconds of whole-circuit and logic simulation, 7.6 us of the
@@ -117,14 +120,15 @@ whose worse figure reads within 2 mV of the single deck's at ss_cold and ff_cold
 run at b7fadf1 the range runs, which start after the logic_cells runs, ended the run.
 
 The limits are the specification's. Rows not met yet, and the parts not built yet, are listed in
-signoff/pending with their reasons, and `signoff run` prints them.
+signoff/pending with their reasons. `make check` prints the whole list before the sign-off runs, and
+`signoff run` prints the reason beside each failure that a row of it names.
 
 ## Use
 
 | Command | What it does |
 | --- | --- |
 | `make` | builds both views of the logic and the drawn blocks, runs the typical benches (hi, lo, idle, ramp, range, gap, logic_cells, transients, brownout), then prints their figures |
-| `make check` | builds from source, runs the tests, then `signoff run` on each configuration in signoff/ |
+| `make check` | builds from source, runs the tests, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=hi CORNER=ss_cold` | one bench of the sign-off configuration at one corner |
 | `make block BENCH=clamp_tran CORNER=ss_cold` | one block bench of benches/blocks at one corner |
 | `make layout` | draws td_switches, td_wellpump and td_lshift into build/layout |
