@@ -447,4 +447,5 @@ same figures, ended in SIGNOFF OPEN on aux_ramp alone, and took 2951 s of wall t
 The clean-clone run at 895eaab, which changed only documents, gave the same datasheet table and ended in SIGNOFF
 OPEN on aux_ramp alone. It took 3797 s of wall time for `make check` and 27,475 CPU s of user time, 28 % more CPU
 time than at 2788fe5 for the same decks, and so ran over the 60 minutes. The main configuration's spec took
-3687 s of it. The bench timings of that run were not read.
+3687 s of it. The run at ac27052, which also prints the pending list, gave the same table and took 3559 s of
+wall time and 25,913 CPU s. The bench timings of these two runs were not read.

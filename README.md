@@ -35,8 +35,8 @@ The datasheet (doc/datasheet.md) gives the operation, the characteristics table 
 the model's curves against load and clock frequency with transistor points, the ripple spectrum and the layout.
 
 Every figure below comes from `signoff run` in .ci/run on a clean clone with an empty HOME (8 cores,
-2026-12-25, commit b7fadf1, and again at 2788fe5 with the layout script rewritten and at 895eaab with only
-documents changed, both with the same figures), unless
+2026-12-25, commit b7fadf1, and again at 2788fe5 with the layout script rewritten and at 895eaab and ac27052 with
+only documents and the printing of the pending list changed, all with the same figures), unless
 it says otherwise. td_switches, td_wellpump and td_lshift were simulated
 from their extracted layouts with the stand-in of Simulation views (pre_layout=1), td_caps, td_driver,
 td_nonoverlap, td_por and td_clamp from their schematics, which have no layout yet (so signoff labels the rows
@@ -103,10 +103,11 @@ output impedance at ss_hot is within 1.1 ohm of the 175 ohm budget. The start-up
 
 ![Start-up ramp at ss_cold](doc/plots/startup_ss_cold.png)
 
-The last clean-clone run, at 895eaab, gave the datasheet table of the run at 2788fe5 unchanged and took 3797 s of
-wall time (63:17) for `make check` and 27,475 s of user time on 8 cores with no other work started on the
-machine. That is over the 60 minutes, for the same decks and simulated time that took 2951 s (49:11) and
-21,403 s of user time at 2788fe5, which gave every figure of the run at b7fadf1 unchanged. The run at
+The last two clean-clone runs, at 895eaab and ac27052, gave the datasheet table of the run at 2788fe5 unchanged.
+They took 3797 s (63:17) and 3559 s (59:19) of wall time for `make check`, and 27,475 s and 25,913 s of user
+time, on 8 cores with no other work started on the machine. The same decks and simulated time took 2951 s
+(49:11) and 21,403 s of user time at 2788fe5, which gave every figure of the run at b7fadf1 unchanged, so the
+60 minutes hold on some machines and not on others. The run at
 b7fadf1 took 3474 s of wall time (57:54) for `make check` and 24,991 s of user time on 8 cores, on a
 machine that carried no other work, within the 60 minutes that the sign-off run must stay within. Its
 transistor-level decks came to 241.1 simulated microseconds of whole-circuit and logic simulation, 7.6 us of the
